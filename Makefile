@@ -1,0 +1,46 @@
+# -----------------------------------------------------------------------------
+# Makefile
+# Main job, tests and design-check runs of labsqd
+# -----------------------------------------------------------------------------
+
+CONFIG   := signoff/labsqd.toml
+PYTHON   ?= python3
+SIM      := signoff sim $(CONFIG)
+RUNS     := build/signoff
+
+.PHONY: all transfer test pytest signoff window drift-fast-hot clean
+
+# ---------------------------------------------------------------- main job
+all: transfer
+
+transfer:
+	$(SIM) transfer_low --corner typ
+	$(SIM) transfer_high --corner typ
+	$(PYTHON) -m measure.plot $(RUNS) doc/transfer_typ.png
+
+# ---------------------------------------------------------------- tests
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    signoff run $$config || status=1; \
+	done; \
+	cat signoff/pending; exit $$status
+
+# ---------------------------------------------------------------- design checks
+# Zero-input window over mismatch at both cold corners and both reference ends
+window:
+	for corner in slow_cold fast_cold; do \
+	    $(SIM) function --corner $$corner --samples 20 --at vref=0.88,0.90 | tee build/window_$$corner.log; \
+	done
+
+# Drift over mismatch at the fast hot corner
+drift-fast-hot:
+	$(SIM) drift --corner fast_hot --samples 20 | tee build/drift_fast_hot.log
+
+clean:
+	rm -rf build

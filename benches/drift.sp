@@ -1,0 +1,33 @@
+* drift: zero-input output at -20, 27 and 85 C
+* -----------------------------------------------------------------------------
+* drift.sp
+* Zero-input output over temperature, with responsivity at both ends
+* -----------------------------------------------------------------------------
+
+.include benches/fixture.spice
+
+Vdbm   dbm 0 PWL(0n -200 5n -200 6n -30 70n -30)
+Vpd    pdsource 0 0
+
+.control
+* 16 points a carrier cycle
+let t_max = 1 / (16 * 61.5e9)
+
+option temp = -20
+tran 1n 70n 0 $&t_max
+let colr = v(xdut.colr)
+write drift_cold.raw v(dbm) v(out) v(vdd) v(idd) colr
+
+option temp = 85
+tran 1n 70n 0 $&t_max
+let colr = v(xdut.colr)
+write drift_hot.raw v(dbm) v(out) v(vdd) v(idd) colr
+
+* zero input alone at room temperature, so no carrier step limit
+option temp = 27
+tran 1n 5n
+let colr = v(xdut.colr)
+write drift_room.raw v(dbm) v(out) v(vdd) v(idd) colr
+.endc
+
+.end

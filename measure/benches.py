@@ -1,0 +1,200 @@
+# -----------------------------------------------------------------------------
+# benches.py
+# Figures of each detector bench from its raw files
+# -----------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+
+from . import MeasureError, health, loop, noise, rawfile, settling, transfer
+from .staircase import SETTLE_WINDOW, mean_over, powered, steps, zero_reference
+
+RECOVERY_SHARE = 0.1    # of the -30 dBm change, for the overload recovery
+
+
+def _sweep(plot):
+    time = plot.scale
+    record = steps(time, plot["dbm"], plot["out"])
+    first = record[0]
+    health.check_window(plot, first.end - SETTLE_WINDOW, first.end)
+    zero = zero_reference(record)
+    change = transfer.output_change(powered(record), zero)
+    transfer.check_direction(change)
+    return record, zero, change
+
+
+# ---------------------------------------------------------------- function
+def function(folder):
+    release = rawfile.read_one(os.path.join(folder, "function_release.raw"))
+    settled = release.scale[-1] - SETTLE_WINDOW
+    health.check_window(release, settled, release.scale[-1])
+    released = mean_over(release.scale, release["out"], settled, release.scale[-1])
+
+    plot = rawfile.read_one(os.path.join(folder, "function.raw"))
+    time = plot.scale
+    record, zero, change = _sweep(plot)
+    first = record[0]
+    figures = {
+        "resp_v_per_w": transfer.responsivity(change),
+        "p_mw": mean_over(time, plot["vdd"] * plot["idd"], first.end - SETTLE_WINDOW, first.end) * 1e3,
+        "out_zero_v": zero,
+        "release_error_mv": (released - zero) * 1e3,
+    }
+    if -15.0 in change:
+        figures["out_m15_v"] = zero - change[-15.0]
+
+    # overload recovery, up to power-down
+    rf = powered(record)
+    if len(record) <= 1 + len(rf) or record[1 + len(rf)].dbm is not None:
+        raise MeasureError("the record has no return to zero input after the RF steps")
+    after = record[1 + len(rf)]
+    high = np.nonzero((time >= after.start) & (plot["pd"] > 0.5 * plot["vdd"]))[0]
+    end = float(time[high[0] - 1]) if high.size else after.end
+    band = RECOVERY_SHARE * change[-30.0]
+    away = np.nonzero((time >= after.start) & (time <= end) & (np.abs(plot["out"] - zero) > band))[0]
+    if not away.size:
+        figures["recovery_ns"] = 0.0
+    elif time[away[-1]] >= end - 1e-12:
+        figures["recovery_ns"] = (end - after.start) * 1e9
+    else:
+        figures["recovery_ns"] = (float(time[away[-1] + 1]) - after.start) * 1e9
+    figures["recovery_mv"] = (mean_over(time, plot["out"], end - SETTLE_WINDOW, end) - zero) * 1e3
+
+    # power-down at the end
+    if high.size and time[-1] - end >= SETTLE_WINDOW:
+        pulled = mean_over(time, plot["out"], time[-1] - SETTLE_WINDOW, time[-1])
+        figures["out_pd_v"] = pulled
+        figures["vdd_minus_out_pd_mv"] = (float(plot["vdd"][-1]) - pulled) * 1e3
+    return figures
+
+
+# ---------------------------------------------------------------- transfer
+def _transfer(folder, name, binding, wide, with_responsivity):
+    plot = rawfile.read_one(os.path.join(folder, f"{name}.raw"))
+    _, _, change = _sweep(plot)
+    figures = {}
+    if with_responsivity:
+        figures["resp_v_per_w"] = transfer.responsivity(change)
+    for suffix, (low, high) in (("", binding), ("_wide", wide)):
+        try:
+            result = transfer.window(change, low, high)
+        except MeasureError as error:
+            if suffix == "":
+                raise
+            # The stretch window alone gives no figure; the binding ones still stand.
+            print(f"measure {name}: no stretch figure: {error}", file=sys.stderr)
+            continue
+        figures[f"step_min{suffix}_uv"] = result["step_min_uv"]
+        figures[f"slope_min{suffix}"] = result["slope_min"]
+        figures[f"slope_max{suffix}"] = result["slope_max"]
+    return figures
+
+
+def transfer_low(folder):
+    return _transfer(folder, "transfer_low", (-40.0, -28.0), (-45.0, -28.0), True)
+
+
+def transfer_high(folder):
+    return _transfer(folder, "transfer_high", (-28.0, -15.0), (-28.0, -10.0), False)
+
+
+# ---------------------------------------------------------------- noise
+def noise_bench(folder):
+    plot = rawfile.read_one(os.path.join(folder, "noise_tran.raw"))
+    _, _, change = _sweep(plot)
+    resp = transfer.responsivity(change)
+    spectrum = rawfile.read_one(os.path.join(folder, "noise.raw"))
+    frequency = spectrum.scale
+    density = spectrum["onoise_spectrum"]
+    return {
+        "resp_v_per_w": resp,
+        "onoise_1m_nv": noise.density_at(frequency, density, 1e6) * 1e9,
+        "nep_pw": noise.nep(noise.density_at(frequency, density, 1e6), resp) * 1e12,
+        "nep_10k_pw": noise.nep(noise.density_at(frequency, density, 1e4), resp) * 1e12,
+    }
+
+
+# ---------------------------------------------------------------- drift
+def drift(folder):
+    zeros = {}
+    responsivities = {}
+    for name in ("cold", "room", "hot"):
+        plot = rawfile.read_one(os.path.join(folder, f"drift_{name}.raw"))
+        record = steps(plot.scale, plot["dbm"], plot["out"])
+        first = record[0]
+        health.check_window(plot, first.end - SETTLE_WINDOW, first.end)
+        zeros[name] = zero_reference(record)
+        if name != "room":
+            change = transfer.output_change(powered(record), zeros[name])
+            transfer.check_direction(change)
+            responsivities[name] = transfer.responsivity(change)
+    spread = max(zeros.values()) - min(zeros.values())
+    weakest = transfer.least(responsivities.values())
+    return {
+        "out_cold_v": zeros["cold"],
+        "out_room_v": zeros["room"],
+        "out_hot_v": zeros["hot"],
+        "resp_cold_v_per_w": responsivities["cold"],
+        "resp_hot_v_per_w": responsivities["hot"],
+        "drift_uw": spread / weakest * 1e6,
+    }
+
+
+# ---------------------------------------------------------------- stability
+def stability(folder):
+    operating = rawfile.read_one(os.path.join(folder, "stability_op.raw"))
+    health.check_supply(float(np.real(operating["idd"][0])), health.AMPLIFIER_NOMINAL)
+    plot = rawfile.read_one(os.path.join(folder, "stability.raw"))
+    figures = {}
+    for name in ("a1", "a2"):
+        margin, unity = loop.phase_margin(plot.scale, plot[f"loop_{name}"])
+        figures[f"pm_{name}_deg"] = margin
+        figures[f"ugf_{name}_mhz"] = unity * 1e-6
+    figures["pm_deg"] = transfer.least([figures["pm_a1_deg"], figures["pm_a2_deg"]])
+    return figures
+
+
+# ---------------------------------------------------------------- startup
+def startup(folder):
+    operating = rawfile.read_one(os.path.join(folder, "startup_op.raw"))
+    nominal = float(np.real(operating["idd"][0]))
+    health.check_supply(nominal)
+    figures = {"idd_nominal_ua": nominal * 1e6}
+
+    times = []
+    for name in ("ramp", "release"):
+        plot = rawfile.read_one(os.path.join(folder, f"startup_{name}.raw"))
+        time = plot.scale
+        supply = float(np.max(plot["vdd"]))
+        if name == "ramp":
+            event = settling.first_crossing(time, plot["vdd"], 0.999 * supply, rising=True)
+        else:
+            high = settling.first_crossing(time, plot["pd"], 0.5 * supply, rising=True)
+            after = time >= high
+            low = np.nonzero(after & (plot["pd"] < 0.5 * supply))[0]
+            if not low.size:
+                raise MeasureError("power-down is never released in the release record")
+            event = float(time[low[0]])
+        taken = settling.settle_time(time, plot["idd"], nominal, event)
+        if taken is None:
+            taken = float(time[-1] - time[0])
+            figures[f"settled_{name}"] = 0
+        else:
+            figures[f"settled_{name}"] = 1
+        figures[f"t_{name}_us"] = taken * 1e6
+        times.append(taken * 1e6)
+    figures["t_us"] = max(times)
+    return figures
+
+
+BENCHES = {
+    "function": function,
+    "transfer_low": transfer_low,
+    "transfer_high": transfer_high,
+    "noise": noise_bench,
+    "drift": drift,
+    "stability": stability,
+    "startup": startup,
+}

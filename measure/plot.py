@@ -1,0 +1,62 @@
+# -----------------------------------------------------------------------------
+# plot.py
+# Output against input power, from the transfer benches
+# -----------------------------------------------------------------------------
+
+import glob
+import math
+import os
+import sys
+
+from . import MeasureError, rawfile, transfer
+from .staircase import powered, steps, zero_reference
+
+
+def sweep(path):
+    plot = rawfile.read_one(path)
+    record = steps(plot.scale, plot["dbm"], plot["out"])
+    zero = zero_reference(record)
+    return zero, transfer.output_change(powered(record), zero)
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: python3 -m measure.plot RUNS_FOLDER OUTPUT.png", file=sys.stderr)
+        return 2
+    runs, output = arguments
+
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, (absolute, decibel) = pyplot.subplots(1, 2, figsize=(9, 3.6))
+    for name in ("transfer_low", "transfer_high"):
+        paths = sorted(glob.glob(os.path.join(runs, f"*{name}*", "**", "typ", f"{name}.raw"), recursive=True))
+        if not paths:
+            print(f"plot: no typical-corner record of {name} under {runs}", file=sys.stderr)
+            return 1
+        try:
+            zero, change = sweep(paths[0])
+        except MeasureError as error:
+            print(f"plot: {error}", file=sys.stderr)
+            return 1
+        levels = sorted(level for level in change if level >= (-45 if name == "transfer_low" else -28))
+        absolute.plot(levels, [zero - change[level] for level in levels], "o-", markersize=3, label=name)
+        decibel.plot(levels, [10 * math.log10(max(change[level], 1e-12)) for level in levels],
+                     "o-", markersize=3, label=name)
+
+    absolute.set_xlabel("available input power (dBm)")
+    absolute.set_ylabel("OUT (V)")
+    decibel.set_xlabel("available input power (dBm)")
+    decibel.set_ylabel("10 log10 of OUT change from zero input (dB)")
+    for axis in (absolute, decibel):
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=8)
+    figure.suptitle("labsqd transfer, schematic, typical corner (make transfer)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
