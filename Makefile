@@ -8,7 +8,7 @@ PYTHON   ?= python3
 SIM      := signoff sim $(CONFIG)
 RUNS     := build/signoff
 
-.PHONY: all transfer test pytest signoff window drift-fast-hot clean
+.PHONY: all transfer test pytest signoff window drift-fast-hot port a1-rail clean
 
 # ---------------------------------------------------------------- main job
 all: transfer
@@ -32,15 +32,27 @@ signoff:
 	cat signoff/pending; exit $$status
 
 # ---------------------------------------------------------------- design checks
-# Zero-input window over mismatch at both cold corners and both reference ends
+# Output window over mismatch at both cold corners and both reference ends
 window:
+	mkdir -p build
 	for corner in slow_cold fast_cold; do \
-	    $(SIM) function --corner $$corner --samples 20 --at vref=0.88,0.90 | tee build/window_$$corner.log; \
+	    $(SIM) window --corner $$corner --samples 20 --at vref=0.88,0.90 | tee build/window_$$corner.log; \
 	done
+
+# First op-amp against the rail, slow and cold at the highest supply
+a1-rail:
+	mkdir -p build
+	$(SIM) window --corner slow_cold --at vdd=1.32 --at vref=0.88 --samples 20 | tee build/a1_rail.log
 
 # Drift over mismatch at the fast hot corner
 drift-fast-hot:
+	mkdir -p build
 	$(SIM) drift --corner fast_hot --samples 20 | tee build/drift_fast_hot.log
+
+# Return loss and base drive at 61.5 GHz
+port:
+	mkdir -p build
+	$(SIM) port --corner typ | tee build/port.log
 
 clean:
 	rm -rf build

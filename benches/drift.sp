@@ -10,8 +10,8 @@ Vdbm   dbm 0 PWL(0n -200 5n -200 6n -30 70n -30)
 Vpd    pdsource 0 0
 
 .control
-* 16 points a carrier cycle
-let t_max = 1 / (16 * 61.5e9)
+* 12 points a carrier cycle
+let t_max = 1 / (12 * 61.5e9)
 
 option temp = -20
 tran 1n 70n 0 $&t_max

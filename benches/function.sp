@@ -23,8 +23,8 @@ alterparam pd_on = 0
 alterparam rf_on = 1
 alterparam pd_again = 285n
 reset
-* 16 points a carrier cycle
-let t_max = 1 / (16 * 61.5e9)
+* 12 points a carrier cycle
+let t_max = 1 / (12 * 61.5e9)
 tran 1n 325n 0 $&t_max
 let colr = v(xdut.colr)
 write function.raw v(dbm) v(out) v(vdd) v(idd) colr v(pd)

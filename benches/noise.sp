@@ -15,8 +15,8 @@ noise v(out) Vref dec 20 1k 10meg
 setplot noise1
 write noise.raw frequency onoise_spectrum
 
-* 16 points a carrier cycle
-let t_max = 1 / (16 * 61.5e9)
+* 12 points a carrier cycle
+let t_max = 1 / (12 * 61.5e9)
 tran 1n 85n 0 $&t_max
 let colr = v(xdut.colr)
 write noise_tran.raw v(dbm) v(out) v(vdd) v(idd) colr

@@ -15,8 +15,8 @@ Vdbm   dbm 0 PWL(
 Vpd    pdsource 0 0
 
 .control
-* 16 points a carrier cycle
-let t_max = 1 / (16 * 61.5e9)
+* 12 points a carrier cycle
+let t_max = 1 / (12 * 61.5e9)
 tran 1n 915n 0 $&t_max
 let colr = v(xdut.colr)
 write transfer_low.raw v(dbm) v(out) v(vdd) v(idd) colr

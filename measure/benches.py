@@ -189,6 +189,65 @@ def startup(folder):
     return figures
 
 
+# ---------------------------------------------------------------- window
+def window(folder):
+    plot = rawfile.read_one(os.path.join(folder, "window.raw"))
+    time = plot.scale
+    record, zero, change = _sweep(plot)
+    first, top = record[0], powered(record)[-1]
+    if top.dbm != -15.0:
+        raise MeasureError("the window record does not end at -15 dBm")
+
+    def settled(name, step):
+        return mean_over(time, plot[name], step.end - SETTLE_WINDOW, step.end)
+
+    supply = settled("vdd", first)
+    return {
+        "out_zero_v": zero,
+        "out_m15_v": top.value,
+        "vdd_minus_out_zero_mv": (supply - zero) * 1e3,
+        "a1_zero_v": settled("vo1", first),
+        "vdd_minus_a1_mv": (supply - settled("vo1", first)) * 1e3,
+        "cold_zero_v": settled("cold", first),
+        "cold_m15_v": settled("cold", top),
+    }
+
+
+# ---------------------------------------------------------------- rail
+def rail(folder):
+    plot = rawfile.read_one(os.path.join(folder, "rail.raw"))
+    time = plot.scale
+    start, end = time[-1] - SETTLE_WINDOW, time[-1]
+    health.check_window(plot, start, end)
+
+    def settled(name):
+        return mean_over(time, plot[name], start, end)
+
+    supply = settled("vdd")
+    return {
+        "a1_zero_v": settled("vo1"),
+        "vdd_minus_a1_mv": (supply - settled("vo1")) * 1e3,
+        "out_zero_v": settled("out"),
+        "vdd_minus_out_zero_mv": (supply - settled("out")) * 1e3,
+        "colr_zero_v": settled("colr"),
+    }
+
+
+# ---------------------------------------------------------------- port
+def port(folder):
+    plot = rawfile.read_one(os.path.join(folder, "port.raw"))
+    voltage = complex(plot["port"][0])
+    base = complex(plot["base"][0])
+    reflection = abs(2.0 * voltage - 1.0)
+    if not 0.0 < reflection < 1.0:
+        raise MeasureError(f"the port reflection {reflection:.3g} is not that of a passive load")
+    return {
+        "return_loss_db": -20.0 * np.log10(reflection),
+        "port_v2_share": abs(2.0 * voltage) ** 2,
+        "eta_base": abs(2.0 * base) ** 2,
+    }
+
+
 BENCHES = {
     "function": function,
     "transfer_low": transfer_low,
@@ -197,4 +256,7 @@ BENCHES = {
     "drift": drift,
     "stability": stability,
     "startup": startup,
+    "window": window,
+    "port": port,
+    "rail": rail,
 }

@@ -15,22 +15,16 @@ XMINVN  PDB    PD     VSS    VSS   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  as=0.145
 * ---------------------------------------------------------------------------
 * Beta multiplier core
 * ---------------------------------------------------------------------------
-* PMOS units of 2.5 uA, long for output resistance
-XMP1A   VN     VP     VDD    VDD   sg13_lv_pmos  w=20u   l=4u     ng=4  as=5.8p     ad=5.8p     ps=42.32u  pd=42.32u
-XMP1B   VN     VP     VDD    VDD   sg13_lv_pmos  w=20u   l=4u     ng=4  as=5.8p     ad=5.8p     ps=42.32u  pd=42.32u
-XMP2A   VP     VP     VDD    VDD   sg13_lv_pmos  w=20u   l=4u     ng=4  as=5.8p     ad=5.8p     ps=42.32u  pd=42.32u
-XMP2B   VP     VP     VDD    VDD   sg13_lv_pmos  w=20u   l=4u     ng=4  as=5.8p     ad=5.8p     ps=42.32u  pd=42.32u
+* Mirror units of 20u/4u (ng=4) at 2.5 uA, long for output resistance. Units
+* of one device share an instance with their total finger count, which keeps
+* area-scaled mismatch and saves transient time.
+* 2 units for 5 uA
+XMP1    VN     VP     VDD    VDD   sg13_lv_pmos  w=40u   l=4u     ng=8  as=11.6p    ad=11.6p    ps=84.64u  pd=84.64u
+XMP2    VP     VP     VDD    VDD   sg13_lv_pmos  w=40u   l=4u     ng=8  as=11.6p    ad=11.6p    ps=84.64u  pd=84.64u
 
 * K = 8 units in weak inversion at 5 uA
 XMN1    VN     VN     VSS    VSS   sg13_lv_nmos  w=40u   l=1u     ng=8  as=11.6p    ad=11.6p    ps=84.64u  pd=84.64u
-XMN2A   VD2    VN     VR     VSS   sg13_lv_nmos  w=40u   l=1u     ng=8  as=11.6p    ad=11.6p    ps=84.64u  pd=84.64u
-XMN2B   VD2    VN     VR     VSS   sg13_lv_nmos  w=40u   l=1u     ng=8  as=11.6p    ad=11.6p    ps=84.64u  pd=84.64u
-XMN2C   VD2    VN     VR     VSS   sg13_lv_nmos  w=40u   l=1u     ng=8  as=11.6p    ad=11.6p    ps=84.64u  pd=84.64u
-XMN2D   VD2    VN     VR     VSS   sg13_lv_nmos  w=40u   l=1u     ng=8  as=11.6p    ad=11.6p    ps=84.64u  pd=84.64u
-XMN2E   VD2    VN     VR     VSS   sg13_lv_nmos  w=40u   l=1u     ng=8  as=11.6p    ad=11.6p    ps=84.64u  pd=84.64u
-XMN2F   VD2    VN     VR     VSS   sg13_lv_nmos  w=40u   l=1u     ng=8  as=11.6p    ad=11.6p    ps=84.64u  pd=84.64u
-XMN2G   VD2    VN     VR     VSS   sg13_lv_nmos  w=40u   l=1u     ng=8  as=11.6p    ad=11.6p    ps=84.64u  pd=84.64u
-XMN2H   VD2    VN     VR     VSS   sg13_lv_nmos  w=40u   l=1u     ng=8  as=11.6p    ad=11.6p    ps=84.64u  pd=84.64u
+XMN2    VD2    VN     VR     VSS   sg13_lv_nmos  w=320u  l=1u     ng=64 as=92.8p    ad=92.8p    ps=677.12u pd=677.12u
 
 * 12.7 kOhm, 1800 squares in 20 legs
 XR1     VR     VSS    VSS          rsil          w=0.5u  l=45.6u  b=19
@@ -64,21 +58,14 @@ XMPDB   NBIAS  PD     VSS    VSS   sg13_lv_nmos  w=1u    l=0.13u  ng=1  as=0.29p
 * ---------------------------------------------------------------------------
 * IREF mirror
 * ---------------------------------------------------------------------------
-* 5 units for 12.5 uA
-XMPIA   IREF   VP     VDD    VDD   sg13_lv_pmos  w=20u   l=4u     ng=4  as=5.8p     ad=5.8p     ps=42.32u  pd=42.32u
-XMPIB   IREF   VP     VDD    VDD   sg13_lv_pmos  w=20u   l=4u     ng=4  as=5.8p     ad=5.8p     ps=42.32u  pd=42.32u
-XMPIC   IREF   VP     VDD    VDD   sg13_lv_pmos  w=20u   l=4u     ng=4  as=5.8p     ad=5.8p     ps=42.32u  pd=42.32u
-XMPID   IREF   VP     VDD    VDD   sg13_lv_pmos  w=20u   l=4u     ng=4  as=5.8p     ad=5.8p     ps=42.32u  pd=42.32u
-XMPIE   IREF   VP     VDD    VDD   sg13_lv_pmos  w=20u   l=4u     ng=4  as=5.8p     ad=5.8p     ps=42.32u  pd=42.32u
+* 20 units for 50 uA
+XMPI    IREF   VP     VDD    VDD   sg13_lv_pmos  w=400u  l=4u     ng=80 as=116p     ad=116p     ps=846.4u  pd=846.4u
 
 * ---------------------------------------------------------------------------
 * NBIAS reference
 * ---------------------------------------------------------------------------
 * 4 units for 10 uA
-XMPNA   NBIAS  VP     VDD    VDD   sg13_lv_pmos  w=20u   l=4u     ng=4  as=5.8p     ad=5.8p     ps=42.32u  pd=42.32u
-XMPNB   NBIAS  VP     VDD    VDD   sg13_lv_pmos  w=20u   l=4u     ng=4  as=5.8p     ad=5.8p     ps=42.32u  pd=42.32u
-XMPNC   NBIAS  VP     VDD    VDD   sg13_lv_pmos  w=20u   l=4u     ng=4  as=5.8p     ad=5.8p     ps=42.32u  pd=42.32u
-XMPND   NBIAS  VP     VDD    VDD   sg13_lv_pmos  w=20u   l=4u     ng=4  as=5.8p     ad=5.8p     ps=42.32u  pd=42.32u
+XMPN    NBIAS  VP     VDD    VDD   sg13_lv_pmos  w=80u   l=4u     ng=16 as=23.2p    ad=23.2p    ps=169.28u pd=169.28u
 XMNB    NBIAS  NBIAS  VSS    VSS   sg13_lv_nmos  w=2u    l=1u     ng=1  as=0.58p    ad=0.58p    ps=4.58u   pd=4.58u
 
 .ends bias

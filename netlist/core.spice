@@ -28,11 +28,25 @@ XRBD   IREF     BASED    VSS  rppd      w=1u    l=11.4u
 XRBR   IREF     BASER    VSS  rppd      w=1u    l=11.4u
 XCBB   IREF     VSS           cap_cmim  w=26u   l=26u
 
-* 4 units for 1:4 mirror to each group of 16
+* 16 units for a 1:1 mirror to each group of 16. Four units left 5% sigma of
+* common current error, which put the first op-amp within 47 mV of VDD at
+* slow_cold and 1.32 V.
 XQM1   IREF     IREF     VSS  VSS  npn13G2
 XQM2   IREF     IREF     VSS  VSS  npn13G2
 XQM3   IREF     IREF     VSS  VSS  npn13G2
 XQM4   IREF     IREF     VSS  VSS  npn13G2
+XQM5   IREF     IREF     VSS  VSS  npn13G2
+XQM6   IREF     IREF     VSS  VSS  npn13G2
+XQM7   IREF     IREF     VSS  VSS  npn13G2
+XQM8   IREF     IREF     VSS  VSS  npn13G2
+XQM9   IREF     IREF     VSS  VSS  npn13G2
+XQM10  IREF     IREF     VSS  VSS  npn13G2
+XQM11  IREF     IREF     VSS  VSS  npn13G2
+XQM12  IREF     IREF     VSS  VSS  npn13G2
+XQM13  IREF     IREF     VSS  VSS  npn13G2
+XQM14  IREF     IREF     VSS  VSS  npn13G2
+XQM15  IREF     IREF     VSS  VSS  npn13G2
+XQM16  IREF     IREF     VSS  VSS  npn13G2
 
 * ---------------------------------------------------------------------------
 * Detector array

@@ -1,0 +1,22 @@
+* window: zero-input output and the -15 dBm output against the rails
+* -----------------------------------------------------------------------------
+* window.sp
+* Output window and collector headroom at -15 dBm
+* -----------------------------------------------------------------------------
+
+.include benches/fixture.spice
+
+Vdbm   dbm 0 PWL(0n -200 5n -200 6n -15 65n -15)
+Vpd    pdsource 0 0
+
+.control
+* 12 points a carrier cycle
+let t_max = 1 / (12 * 61.5e9)
+tran 1n 65n 0 $&t_max
+let colr = v(xdut.colr)
+let cold = v(xdut.cold)
+let vo1  = v(xdut.xamp.vo1)
+write window.raw v(dbm) v(out) v(vdd) v(idd) colr cold vo1
+.endc
+
+.end

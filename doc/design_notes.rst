@@ -1,0 +1,109 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst
+.. Design failures met in labsqd, with cause and fix
+.. ----------------------------------------------------------------------------
+
+==================
+labsqd design notes
+==================
+
+1 Detector core
+===============
+
+1.1 Responsivity short at slow_hot
+   The first core had Rt conductance-matched at 54 ohm and Cc of 384 fF. It
+   gave 1.70 kV/W at the collector at slow_hot, only 1.28 times the 1.33 kV/W
+   that the gain of 3 needs. The cause is a capacitive port. The wire load and
+   the coupling branch put the port voltage squared at 0.6 of its matched
+   value. Cc was raised to 600 fF and Rt to 75 ohm, which gave 2.04 kV/W at
+   slow_hot. The return loss fell from 3.8 to 2.9 dB as a result.
+
+1.2 Hold pole below 20 MHz
+   With Ch of 1.2 pF the hold pole was 19.0 MHz at typ with 0.3 pF of
+   op-amp gates, because the PMOS gate, the collectors and their Miller
+   capacitance add about 0.35 pF. Ch was cut to 1.1 pF, giving 20.2 MHz.
+
+1.3 Rectified level depends on the solver tolerance
+   The rectified change (70 uV to 100 mV) rides on a collector near 1 V, so
+   Newton tolerance errors build up on Ch. Against trapezoidal integration at
+   32 points a cycle with reltol 1e-6, reltol 1e-3 read +78% at -30 dBm and
+   reltol 1e-4 read +43% at -47 dBm. Gear integration at 16 points a cycle
+   damped the carrier and read -6.7%. Every bench therefore runs
+   trapezoidal integration with reltol 1e-5 (``[spice] options``).
+
+1.4 The carrier must bound the time step
+   Without a maximum step, ngspice's truncation-error control let the step
+   grow across the 61.5 GHz tone. On a single-HBT rectifier the -30 dBm
+   change then read 0.06 mV against 1.16 mV with the step held to 1/16 of a
+   cycle. Every RF window sets the maximum step from the carrier.
+
+2 Instrumentation amplifier
+===========================
+
+2.1 Input pair out of saturation at 1.08 V
+   A PMOS mirror load of 8 um by 2 um needed 0.73 V of source-gate voltage at
+   slow_cold, which left the input pair in triode with a 0.87 V input. The load
+   was widened to 60 um by 1 um, which runs in weak inversion and leaves the
+   pair 0.17 V of drain-source margin.
+
+2.2 Noise of the first pair
+   A 100 um2 pair with a short load gave 0.21 mS of pair transconductance and
+   40 nV/rtHz at 1 MHz. The pair was moved to 16 um by 1.6 um a side, which
+   gives 24 to 32 nV/rtHz over the corners. At slow_hot the figure is 31.6
+   nV/rtHz against the 30 nV/rtHz budget, set by the PMOS load's thermal and
+   flicker noise. Larger loads moved it by under 1 nV/rtHz.
+
+2.3 First op-amp output short of the rail
+   With the output PMOS at twice the load's W/L, the first op-amp output was
+   40 to 53 mV low at VDD - 0.05 V. The gate of the output PMOS cannot fall
+   below the tail node at a high input common mode. The output PMOS was made
+   eight times the load's W/L (240 um by 0.5 um), which leaves about 1 mV of
+   error. The cost is 2.4 to 4.7 mV of systematic offset per op-amp, which
+   cancels to first order at OUT.
+
+2.4 Loop-gain bench coupled through the bias
+   A shared NBIAS carried the injected signal between the four injection
+   copies of the stability bench, and the loop gain read near 0 dB up to
+   1 GHz. Each copy now has its own bias diode.
+
+3 Bias
+======
+
+3.1 Supply sensitivity of the beta multiplier
+   The K devices in weak inversion showed a strong drain-voltage dependence,
+   and the current moved 8.3% from 1.08 to 1.32 V. A cascode biased from the
+   loop (XMC) cut this to 1.6% and the temperature coefficient from +380 to
+   +55 ppm/K.
+
+3.2 Power-down leakage at fast_hot
+   At ff and 85 C the K devices pass several microamperes at zero gate
+   voltage. The cascode's gate is pulled to VSS in power-down, which opens
+   that path. The worst power-down current of the bias is 0.28 uA.
+
+3.3 Start-up device left on
+   In one variant the sense device was too weak against the start-up
+   pull-up, and the start-up node sat at 0.34 V while the bias ran. The
+   pull-up was weakened to 0.15 um by 20 um, and the node is now below 11 mV
+   at every corner.
+
+3.4 PMOS K devices rejected
+   PMOS K devices of a similar size are in moderate inversion at 5 uA. The
+   current came out at 9 uA with a negative temperature coefficient, and a fix
+   needed about five times the area.
+
+3.5 Bias starts without its start-up device at fast_hot
+   With the start-up device disabled, subthreshold leakage alone starts the
+   loop at ff and 85 C within 2 to 3 us, because the loop gain near zero
+   current is about K = 8. At the other corners the bias stays dead or starts
+   after 6 to 50 us. The planted fault ``startup_disabled`` is therefore caught
+   at typ and the cold corners, not at fast_hot. The design was not changed
+   for this.
+
+4 Benches
+=========
+
+4.1 Staircase steps of 30 ns
+   Steps of 30 ns were tried to save CPU time. With a first-order lag of
+   10 ns, the held -30 dBm step breaks the geometric pattern of the residuals,
+   and the slope next to it read 0.06 away from the true one. The steps were
+   set to 40 ns, which keeps every slope within 0.05.
