@@ -91,19 +91,120 @@ labsqd design notes
    current came out at 9 uA with a negative temperature coefficient, and a fix
    needed about five times the area.
 
-3.5 Bias starts without its start-up device at fast_hot
-   With the start-up device disabled, subthreshold leakage alone starts the
-   loop at ff and 85 C within 2 to 3 us, because the loop gain near zero
-   current is about K = 8. At the other corners the bias stays dead or starts
-   after 6 to 50 us. The planted fault ``startup_disabled`` is therefore caught
-   at typ and the cold corners, not at fast_hot. The design was not changed
-   for this.
+3.5 Bias can start without its start-up device
+   With the start-up device disabled, subthreshold leakage alone can start
+   the loop, because its gain near zero current is about K = 8. In the first
+   bias, with 12.5 uA out to IREF, it started by itself at fast_hot within 2
+   to 3 us of either event, and after 6 to 50 us at typ and slow_hot. With the
+   final bias the startup bench with the planted fault ``startup_disabled``
+   reads 12 us (never settled) at typ and slow_cold and 5.5 us at fast_hot
+   (``signoff sim signoff/labsqd.toml startup`` on a patched copy). The design
+   was not changed for this.
 
-4 Benches
+4 Integration
+=============
+
+4.1 First op-amp near the rail at slow_cold and 1.32 V
+   At ss, wcs, -20 C and 1.32 V with VREF at 0.88 V, the replica collector
+   sits near 1.1 V and the first op-amp output at 1.5 times that less half of
+   VREF. With four mirror-diode units the mismatch of the mirror alone was 5%
+   sigma, common to both branches, and the first op-amp output had 21 mV
+   sigma. One of 20 samples came within 46.8 mV of VDD, below the 50 mV where
+   its output stage is known to be linear (``signoff sim signoff/labsqd.toml
+   rail``, row ``a1_rail``). The mirror was made 16 units, a 1:1 mirror to
+   each group, with IREF raised from 12.5 to 50 uA. The sigma fell to 12 mV
+   and the worst of the same 20 samples to 69.3 mV. The supply current at typ
+   rose from 406 to 444 uA, and start-up from 0.8 to 1.5 us.
+
+4.2 Bias units merged into finger counts
+   The bias had 33 PSP instances, most of them mirror units. Each mirror
+   device is now one instance with its total finger count, which keeps
+   area-scaled mismatch. On a 40 ns carrier window of the whole detector this
+   cut the CPU time from 122 s to 106 s with the same output.
+
+5 Benches
 =========
 
-4.1 Staircase steps of 30 ns
+5.1 Points a carrier cycle
+   With trapezoidal integration and reltol 1e-5, 16 points a cycle read the
+   -30 dBm responsivity 1.5% below a 32-point reference, and 12 points read
+   2.7% below it. The error is the same at -47 and -30 dBm, so slopes do not
+   move. The noise bench at typ gave 10.92 kV/W at 16 points and 10.77 kV/W
+   at 12 points a cycle for 25% less CPU time. Every RF bench runs 12 points
+   a cycle, which reads responsivity low and NEP high.
+
+5.2 Staircase steps of 30 ns
    Steps of 30 ns were tried to save CPU time. With a first-order lag of
    10 ns, the held -30 dBm step breaks the geometric pattern of the residuals,
    and the slope next to it read 0.06 away from the true one. The steps were
    set to 40 ns, which keeps every slope within 0.05.
+
+6 CPU time
+==========
+
+6.1 Simulated microsecond of carrier
+   The whole detector costs about 33 CPU-min for each simulated microsecond
+   of 61.5 GHz transient at 12 points a cycle in the lower staircase, and 53
+   CPU-min in the upper one, where large signals drive the HBTs and the output
+   stage hard. The plan assumed 7.5 CPU-min. The core alone costs 15.6 CPU-min
+   at 16 points a cycle, three quarters of it in device evaluation, and the
+   bias and the amplifier add more than twice that although they do not see
+   the carrier. Both transfer halves take longer than 15 min at every corner.
+
+6.2 Bench times in CI
+   The table below gives the measured time of each bench in the CI run on
+   commit a5d1397, with eight runs side by side on eight cores, next to the
+   plan's estimate. Carrier time is the part of each run with the time step
+   bounded by the carrier.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench
+        - runs
+        - carrier time a run
+        - planned CPU a run
+        - measured time a run
+      * - transfer_low
+        - 5
+        - 0.915 us
+        - 9 min
+        - 30.6 min
+      * - transfer_high
+        - 5
+        - 0.845 us
+        - 9 min
+        - 44.8 min
+      * - function
+        - 5
+        - 0.325 us, after a 3 us release with no carrier
+        - 4 min
+        - 14.9 min
+      * - noise
+        - 5
+        - 0.085 us, and .noise
+        - 2 min
+        - 2.7 min
+      * - drift
+        - 25
+        - 0.14 us
+        - 3 min
+        - 5.4 min
+      * - stability, startup, rail
+        - 30
+        - none
+        - 1 min
+        - under 0.3 min
+
+   The whole CI run (``bash .ci/run``) took 78 min 45 s of wall time and
+   597 CPU-min, against the 30 min aim and the 120 min limit of a CI run. The
+   carrier windows were trimmed to 40 ns steps, 80 ns at -30 dBm in the
+   function bench and 65 ns in the drift bench, and every point of the
+   staircase was kept.
+
+6.3 Slow tail of the responsivity
+   At slow_cold the -30 dBm responsivity reads 12.42 kV/W after 65 ns from
+   zero input (drift bench), 12.61 kV/W after 80 ns (function bench) and
+   12.72 kV/W after the staircase with the step held 150 ns. The settling has
+   a slow part of about 2%, so the short windows read low. The drift figure
+   divides by the smaller of these, which makes it pessimistic.

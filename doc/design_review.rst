@@ -90,3 +90,14 @@ into the design, and the test or run that covers it by name.
        stretch rows are expected unmet. An overload burst is added.
      - Bench ``function`` prints ``recovery_ns`` and ``recovery_mv`` after a
        0 dBm burst.
+   * - A1
+     - medium
+     - At ss, wcs, -20 C and 1.32 V the replica collector is near 1.11 V, so
+       with VREF at 0.88 V the first op-amp output needs about 1.23 V. Four
+       mirror-diode units add 5% sigma of common current error, which lifts
+       the output to within about 40 mV of VDD at 3 sigma.
+     - The first op-amp's output stage works to VDD - 0.05 V. The mirror has
+       16 units with IREF scaled to 50 uA. Simulated over 20 samples, the
+       worst output went from 46.8 mV to 69.3 mV below VDD.
+     - Own row ``a1_rail`` (bench ``rail``, slow_cold at 1.32 V and VREF
+       0.88 V, 20 samples, at least 50 mV).

@@ -31,7 +31,8 @@ def main(arguments):
 
     figure, (absolute, decibel) = pyplot.subplots(1, 2, figsize=(9, 3.6))
     for name in ("transfer_low", "transfer_high"):
-        paths = sorted(glob.glob(os.path.join(runs, f"*{name}*", "**", "typ", f"{name}.raw"), recursive=True))
+        paths = sorted(glob.glob(os.path.join(runs, "**", name, "typ", f"{name}.raw"), recursive=True),
+                       key=os.path.getmtime, reverse=True)
         if not paths:
             print(f"plot: no typical-corner record of {name} under {runs}", file=sys.stderr)
             return 1
@@ -48,11 +49,11 @@ def main(arguments):
     absolute.set_xlabel("available input power (dBm)")
     absolute.set_ylabel("OUT (V)")
     decibel.set_xlabel("available input power (dBm)")
-    decibel.set_ylabel("10 log10 of OUT change from zero input (dB)")
+    decibel.set_ylabel("OUT change from zero input (dB)")
     for axis in (absolute, decibel):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8)
-    figure.suptitle("labsqd transfer, schematic, typical corner (make transfer)", fontsize=9)
+    figure.suptitle("labsqd transfer at the typical corner, schematic", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     return 0

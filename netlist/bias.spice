@@ -1,20 +1,20 @@
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * bias.spice
 * Beta-multiplier bias with start-up and power-down
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Junctions: as = ad = w*0.29u, ps = pd = 2*(w + ng*0.29u)
 
 .subckt bias PD IREF NBIAS VDD VSS
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Power-down inverter
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 XMINVP  PDB    PD     VDD    VDD   sg13_lv_pmos  w=1u    l=0.13u  ng=1  as=0.29p    ad=0.29p    ps=2.58u   pd=2.58u
 XMINVN  PDB    PD     VSS    VSS   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  as=0.145p   ad=0.145p   ps=1.58u   pd=1.58u
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Beta multiplier core
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Mirror units of 20u/4u (ng=4) at 2.5 uA, long for output resistance. Units
 * of one device share an instance with their total finger count, which keeps
 * area-scaled mismatch and saves transient time.
@@ -37,33 +37,33 @@ XMPC    VC     VP     VDD    VDD   sg13_lv_pmos  w=5u    l=2u     ng=1  as=1.45p
 XMCD    VC     VC     VCB    VSS   sg13_lv_nmos  w=1.5u  l=1u     ng=1  as=0.435p   ad=0.435p   ps=3.58u   pd=3.58u
 XMCB    VCB    VCB    VSS    VSS   sg13_lv_nmos  w=10u   l=1u     ng=2  as=2.9p     ad=2.9p     ps=21.16u  pd=21.16u
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Start-up
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * XMSU pulls VP low until the sense device sinks the weak pull-up current.
-* Subthreshold leakage alone also starts the loop at ff and 85 C, but not at the other corners.
+* Subthreshold leakage alone can start the loop too, slowly and mostly when hot.
 XMSUP   SU     PD     VDD    VDD   sg13_lv_pmos  w=0.15u l=20u    ng=1  as=0.0435p  ad=0.0435p  ps=0.88u   pd=0.88u
 XMSUS   SU     VN     VSS    VSS   sg13_lv_nmos  w=10u   l=1u     ng=2  as=2.9p     ad=2.9p     ps=21.16u  pd=21.16u
 XMSU    VP     SU     VSS    VSS   sg13_lv_nmos  w=0.5u  l=1u     ng=1  as=0.145p   ad=0.145p   ps=1.58u   pd=1.58u
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Power-down switches
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 XMPDP   VP     PDB    VDD    VDD   sg13_lv_pmos  w=1u    l=0.13u  ng=1  as=0.29p    ad=0.29p    ps=2.58u   pd=2.58u
 XMPDN   VN     PD     VSS    VSS   sg13_lv_nmos  w=1u    l=0.13u  ng=1  as=0.29p    ad=0.29p    ps=2.58u   pd=2.58u
 XMPDC   VC     PD     VSS    VSS   sg13_lv_nmos  w=1u    l=0.13u  ng=1  as=0.29p    ad=0.29p    ps=2.58u   pd=2.58u
 XMPDS   SU     PD     VSS    VSS   sg13_lv_nmos  w=1u    l=0.13u  ng=1  as=0.29p    ad=0.29p    ps=2.58u   pd=2.58u
 XMPDB   NBIAS  PD     VSS    VSS   sg13_lv_nmos  w=1u    l=0.13u  ng=1  as=0.29p    ad=0.29p    ps=2.58u   pd=2.58u
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * IREF mirror
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * 20 units for 50 uA
 XMPI    IREF   VP     VDD    VDD   sg13_lv_pmos  w=400u  l=4u     ng=80 as=116p     ad=116p     ps=846.4u  pd=846.4u
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * NBIAS reference
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * 4 units for 10 uA
 XMPN    NBIAS  VP     VDD    VDD   sg13_lv_pmos  w=80u   l=4u     ng=16 as=23.2p    ad=23.2p    ps=169.28u pd=169.28u
 XMNB    NBIAS  NBIAS  VSS    VSS   sg13_lv_nmos  w=2u    l=1u     ng=1  as=0.58p    ad=0.58p    ps=4.58u   pd=4.58u

@@ -1,13 +1,13 @@
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * core.spice
 * Detector and replica rectifiers with compressing loads
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 
 .subckt core RFIN IREF COLD COLR VDD VSS
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * RF termination and coupling
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Rt of 75 Ohm sits above the 54 Ohm conductance match. The port stays
 * capacitive without a matching line, so the match costs little, and the
 * higher port voltage raises the responsivity by 20%.
@@ -18,9 +18,9 @@ XCCD   RFIN     BASED         cap_cmim  w=20u   l=20u
 XRTR   DUMMY    VSS      VSS  rppd      w=10u   l=2.6u
 XCCR   DUMMY    BASER         cap_cmim  w=20u   l=20u
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Base bias
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * One RB per group of 16 drives a shared base net. It has the noise of 16
 * separate 48 kOhm resistors in 1/16 of their area, and at 61.5 GHz it is
 * about 100 times the base impedance.
@@ -48,9 +48,9 @@ XQM14  IREF     IREF     VSS  VSS  npn13G2
 XQM15  IREF     IREF     VSS  VSS  npn13G2
 XQM16  IREF     IREF     VSS  VSS  npn13G2
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Detector array
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 XQD1   COLD     BASED    VSS  VSS  npn13G2
 XQD2   COLD     BASED    VSS  VSS  npn13G2
 XQD3   COLD     BASED    VSS  VSS  npn13G2
@@ -68,9 +68,9 @@ XQD14  COLD     BASED    VSS  VSS  npn13G2
 XQD15  COLD     BASED    VSS  VSS  npn13G2
 XQD16  COLD     BASED    VSS  VSS  npn13G2
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Replica array
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 XQR1   COLR     BASER    VSS  VSS  npn13G2
 XQR2   COLR     BASER    VSS  VSS  npn13G2
 XQR3   COLR     BASER    VSS  VSS  npn13G2
@@ -88,9 +88,9 @@ XQR14  COLR     BASER    VSS  VSS  npn13G2
 XQR15  COLR     BASER    VSS  VSS  npn13G2
 XQR16  COLR     BASER    VSS  VSS  npn13G2
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Compressing loads
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * 4.4 kOhm for a 0.22 V drop at 50 uA
 XRLD   VDD      COLD     VSS  rppd      w=2u    l=34u
 XRLR   VDD      COLR     VSS  rppd      w=2u    l=34u
@@ -100,9 +100,9 @@ XRLR   VDD      COLR     VSS  rppd      w=2u    l=34u
 XMLD   COLD     COLD     VDD  VDD  sg13_lv_pmos  w=10u  l=1u  ng=2  as=2.9p  ad=2.9p  ps=20.58u  pd=20.58u
 XMLR   COLR     COLR     VDD  VDD  sg13_lv_pmos  w=10u  l=1u  ng=2  as=2.9p  ad=2.9p  ps=20.58u  pd=20.58u
 
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Hold capacitors
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * 1.1 pF puts the hold pole at 20 MHz with 0.3 pF of input gates
 XCHD   COLD     VSS           cap_cmim  w=27u   l=27u
 XCHR   COLR     VSS           cap_cmim  w=27u   l=27u

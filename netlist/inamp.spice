@@ -1,7 +1,7 @@
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * inamp.spice
 * Two-op-amp instrumentation amplifier with gain of three
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 .include netlist/inamp_gain.param
 
 .subckt inamp INP INN VREF OUT NBIAS PD VDD VSS

@@ -1,7 +1,7 @@
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * opamp.spice
 * Two-stage Miller op-amp with NMOS input pair
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Junction areas: as = ad = w*0.29u, ps = pd = 2*w + ng*0.58u.
 
 .subckt opamp INP INN OUT NBIAS PD VDD VSS

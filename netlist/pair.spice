@@ -1,7 +1,7 @@
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * pair.spice
 * NMOS input pair of one op-amp
-* ---------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Junction areas: as = ad = w*0.29u, ps = pd = 2*w + ng*0.58u.
 
 .subckt pair INP INN D1 D2 TAIL VSS

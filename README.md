@@ -47,7 +47,45 @@ The top cell `labsqd` has six ports.
 
 ## 3 Results
 
-RESULTS_TABLE
+All figures below come from the schematic, with the estimated wire loads of
+the top cell, in one run of `bash .ci/run` (`signoff run
+signoff/labsqd.toml`) on commit a5d1397. The commits since then change
+comments, the order of the benches and the documents only. Each is the
+worst over the five corners unless a corner is named. No layout is drawn yet,
+so no figure comes from an extracted netlist or from the model.
+
+| row | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot |
+|-----|-------|-----|----------|-----------|-----------|----------|
+| main: responsivity from power-down release (V/W) | >= 4000 | 10844 | 6333 | 12607 | 17621 | 8635 |
+| responsivity at -30 dBm, staircase (V/W) | >= 4000 | 10885 | 6498 | 12717 | 17629 | 8646 |
+| NEP at 1 MHz, estimate from .noise (pW/rtHz) | <= 80 | 24.7 | 40.7 | 22.0 | 16.1 | 28.7 |
+| least slope, -40 to -28 dBm (dB/dB) | >= 0.3 | 0.93 | 0.83 | 0.90 | 0.98 | 0.96 |
+| greatest slope, -40 to -28 dBm (dB/dB) | <= 1.3 | 1.07 | 1.19 | 1.11 | 1.03 | 1.04 |
+| least step, -40 to -28 dBm (uV) | >= 0 | 276 | 161 | 320 | 452 | 222 |
+| least slope, -28 to -15 dBm (dB/dB) | >= 0.3 | 1.01 | 1.00 | 1.01 | 0.97 | 1.00 |
+| greatest slope, -28 to -15 dBm (dB/dB) | <= 1.3 | 1.06 | 1.05 | 1.11 | 1.04 | 1.02 |
+| least step, -28 to -15 dBm (uV) | >= 0 | 4430 | 2569 | 5146 | 7283 | 3526 |
+| zero-input drift, -20 to 85 C (uW) | <= 1 | 0.093 | 0.027 | 0.027 | 0.045 | 0.175 |
+| zero-input drift, worst of 20 mismatch samples at typ (uW) | <= 1 | 0.207 | | | | |
+| least phase margin of A1 and A2 with 2 pF (deg) | >= 55 | 82.9 | 94.0 | 66.0 | 74.7 | 82.1 |
+| bias start-up, worse of the two sequences (us) | <= 5 | 1.44 | 1.27 | 1.53 | 1.24 | 1.52 |
+| supply power at zero input (mW) | <= 0.8 | 0.533 | | | | |
+| model error against the transistors (dB) | <= 0.5 | not built | not built | | | |
+
+The stretch rows follow. The slope window from -45 to -28 dBm holds at every
+corner (0.83 to 1.19 dB/dB). From -28 to -10 dBm the least slope is 0.11 at
+typ, 0.035 at slow_cold, 0.0007 at fast_cold and 0.58 at fast_hot, because
+OUT reaches its lower rail below -10 dBm there, so that row is unmet. The
+NEP at 10 kHz is 21 to 68 pW/rtHz against 150.
+
+The project's own row `a1_rail` holds the first op-amp output at least 50 mV
+below VDD at slow_cold, 1.32 V and VREF 0.88 V over 20 mismatch samples. The
+worst sample is 69.3 mV.
+
+The figure below is the transfer at the typical corner from the same run
+(`python3 -m measure.plot build/signoff doc/transfer_typ.png`).
+
+![transfer at the typical corner](doc/transfer_typ.png)
 
 ## 4 Set-up
 
