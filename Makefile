@@ -4,16 +4,27 @@
 # -----------------------------------------------------------------------------
 
 CONFIG   := signoff/labsqd.toml
-PYTHON   ?= python3
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python3
+STAMP    := $(VENV)/installed
 SIM      := signoff sim $(CONFIG)
 RUNS     := build/signoff
 
+# The post scripts run as python3, so the environment's own comes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 .PHONY: all transfer test pytest signoff window drift-fast-hot port a1-rail clean
+
+# ---------------------------------------------------------------- python environment
+$(STAMP): requirements.txt
+	python3 -m venv $(VENV)
+	PIP_NO_CACHE_DIR=1 $(VENV)/bin/pip install -q -r requirements.txt
+	touch $(STAMP)
 
 # ---------------------------------------------------------------- main job
 all: transfer
 
-transfer:
+transfer: $(STAMP)
 	$(SIM) transfer_low --corner typ
 	$(SIM) transfer_high --corner typ
 	$(PYTHON) -m measure.plot $(RUNS) doc/transfer_typ.png
@@ -21,10 +32,10 @@ transfer:
 # ---------------------------------------------------------------- tests
 test: pytest signoff
 
-pytest:
+pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(STAMP)
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || status=1; \

@@ -94,11 +94,11 @@ the project's root.
 
 | command | what it does |
 |---------|--------------|
-| `bash .ci/run` | installs the packages, then passes the tests: pytest on the measurement package and `signoff run` on each configuration in `signoff/` |
+| `bash .ci/run` | installs the packages, then passes the tests (`make test`): pytest on the measurement package and `signoff run` on each configuration in `signoff/` |
 | `make` | the main job: the whole-circuit transfer at the typical corner, plotted to `doc/transfer_typ.png` |
 
-`make` needs the Python environment that `.ci/run` builds (`build/venv`); put
-its `bin` folder first on PATH.
+Both build the Python environment in `build/venv` from `requirements.txt`
+when it is missing.
 
 The project needs the command `signoff`, installed on this machine, as its
 sign-off tool. The last line of `signoff run` is the verdict. Only SIGNOFF
