@@ -177,6 +177,8 @@ def startup(folder):
             if not low.size:
                 raise MeasureError("power-down is never released in the release record")
             event = float(time[low[0]])
+            # power-down current, settled, just before the release
+            figures["pd_supply_ua"] = mean_over(time, plot["idd"], event - 0.1e-6, event - 1e-9) * 1e6
         taken = settling.settle_time(time, plot["idd"], nominal, event)
         if taken is None:
             taken = float(time[-1] - time[0])

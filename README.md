@@ -15,9 +15,10 @@ falls as the input power rises.
 An rppd termination and a cap_cmim couple the tap onto sixteen npn13G2 units
 whose base-emitter junctions rectify the tone. The collector load is an rppd
 resistor shunted by a diode-connected sg13_lv_pmos in weak inversion. The
-resistor sets the responsivity at small signal, and the PMOS takes over the
-rectified current above the binding range, so the top of the range compresses
-logarithmically inside the swing. An identical replica with no RF sets the
+resistor sets the responsivity at small signal and holds the whole binding
+range from -40 to -15 dBm on the square law. Above that range the PMOS takes
+over the rectified current and the load compresses logarithmically. At the
+cold corners OUT reaches its lower rail before the compression sets in. An identical replica with no RF sets the
 zero and tracks temperature. A beta-multiplier bias feeds both, and a
 two-op-amp instrumentation amplifier with a gain of 3 subtracts the two
 collectors.
@@ -26,7 +27,7 @@ collectors.
  RFIN ─ Rt ─┬─ Cc ─ Qdet x16 ─ COLD ──────────────────► A2 (1 + R4/R3) ─► OUT ─ 2 pF
             │                  ▲ RL ∥ PMOS, Ch              ▲ Vo1
             │        RB        │                            │
- PD ─► bias ┴─ IREF ─ Qmirror x4 ─ VBB                      │
+ PD ─► bias ┴─ IREF ─ Qmirror x16 ─ VBB                      │
         │            RB                                     │
         │   dummy Rt ─ Cc ─ Qrep x16 ─ COLR ──────────► A1 (1 + R2/R1) ◄─ VREF
         └─ NBIAS ─► A1, A2
@@ -50,9 +51,10 @@ The top cell `labsqd` has six ports.
 All figures below come from the schematic, with the estimated wire loads of
 the top cell, in one run of `bash .ci/run` (`signoff run
 signoff/labsqd.toml`) on commit a5d1397. The commits since then change
-comments, the order of the benches and the documents only. Each is the
-worst over the five corners unless a corner is named. No layout is drawn yet,
-so no figure comes from an extracted netlist or from the model.
+comments, the order of the benches, the set-up of the Python environment and
+the documents only. The table gives each row's figure at each corner. No
+layout is drawn yet, so no figure comes from an extracted netlist or from the
+model.
 
 | row | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |-----|-------|-----|----------|-----------|-----------|----------|
@@ -72,11 +74,24 @@ so no figure comes from an extracted netlist or from the model.
 | supply power at zero input (mW) | <= 0.8 | 0.533 | | | | |
 | model error against the transistors (dB) | <= 0.5 | not built | not built | | | |
 
-The stretch rows follow. The slope window from -45 to -28 dBm holds at every
+That run ends SIGNOFF OPEN. Every binding row is met on the schematic but
+the model row, which is open with the model itself on the pending list. The
+whole run took 79 min on eight cores.
+
+Of the stretch rows, the slope window from -45 to -28 dBm holds at every
 corner (0.83 to 1.19 dB/dB). From -28 to -10 dBm the least slope is 0.11 at
 typ, 0.035 at slow_cold, 0.0007 at fast_cold and 0.58 at fast_hot, because
 OUT reaches its lower rail below -10 dBm there, so that row is unmet. The
 NEP at 10 kHz is 21 to 68 pW/rtHz against 150.
+
+In the function bench OUT is pulled to VDD within 1 mV in power-down. The
+supply current in power-down is 5.7 to 16.6 uA over the corners, nearly all
+of it through the gain network between OUT and VREF. That figure is
+`pd_supply_ua` of the startup bench, taken over the 100 ns before the release,
+which the post script computed afterwards from the same run's records. After a
+0 dBm burst OUT has not returned within 10% of the -30 dBm change 100 ns
+later at typ and at the slow corners. It is then 1.8 mV off at typ and 13 mV
+off at slow_hot, because the rectifier saturates in overload.
 
 The project's own row `a1_rail` holds the first op-amp output at least 50 mV
 below VDD at slow_cold, 1.32 V and VREF 0.88 V over 20 mismatch samples. The
