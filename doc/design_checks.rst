@@ -47,3 +47,83 @@ matched port voltage squared.
 
 The port is capacitive, so no termination value matches it without an
 inductive line. Rt and Cc were chosen for the most base drive at slow_hot.
+
+3 Drift over mismatch at fast_hot
+=================================
+
+The drift bench was run over 20 fixed-seed mismatch samples at fast_hot
+(``make drift-fast-hot``, which is ``signoff sim signoff/labsqd.toml drift
+--corner fast_hot --samples 20``). The zero-input output is taken at -20, 27
+and 85 C with the fast process and 1.32 V, and its spread is divided by the
+smaller responsivity of the two temperature ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - nominal
+     - over 20 samples
+   * - drift (uW)
+     - 0.175
+     - 0.030 to 0.310
+   * - zero-input output at 27 C (V)
+     - 0.895
+     - 0.870 to 0.961, sigma 23 mV
+   * - responsivity at -20 C (kV/W)
+     - 18.1
+     - 17.2 to 19.0
+   * - responsivity at 85 C (kV/W)
+     - 8.6
+     - 8.3 to 9.0
+
+The worst sample drifts 0.31 uW against the 1 uW limit. The plan expected
+about 0.5 uW here, with g near 0.1. The simulated g at fast_hot is 0.045.
+
+4 Output window over mismatch at the cold corners
+=================================================
+
+The window bench was run over 20 fixed-seed mismatch samples at slow_cold and
+fast_cold, each at VREF 0.88 V and 0.90 V (``make window``, which is
+``signoff sim signoff/labsqd.toml window --corner CORNER --samples 20 --at
+vref=0.88,0.90``). Both corners run at 1.08 V. The bench holds zero input,
+then steps to -15 dBm for 60 ns. The table gives the range over the 20
+samples and the limit that each figure must keep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - slow_cold, VREF 0.88 V
+     - slow_cold, VREF 0.90 V
+     - fast_cold, VREF 0.88 V
+     - fast_cold, VREF 0.90 V
+   * - VDD minus OUT at zero input (mV)
+     - at least 100
+     - 141.6 to 220.4
+     - 122.1 to 200.9
+     - 135.6 to 225.1
+     - 116.1 to 205.6
+   * - OUT at -15 dBm (V)
+     - at least 0.1
+     - 0.388 to 0.463
+     - 0.413 to 0.484
+     - 0.248 to 0.320
+     - 0.267 to 0.342
+   * - COLD at -15 dBm (V)
+     - at least 0.60
+     - 0.707 to 0.745
+     - 0.707 to 0.745
+     - 0.636 to 0.672
+     - 0.636 to 0.672
+   * - VDD minus the first op-amp output (mV)
+     - at least 50
+     - 181.6 to 224.3
+     - 191.5 to 234.2
+     - 220.6 to 268.8
+     - 230.4 to 278.6
+
+Every sample keeps every limit. The zero-input output has a sigma of 20 mV
+at slow_cold and 23 mV at fast_cold. The closest approach is 116 mV below
+VDD at fast_cold with VREF 0.90 V, which leaves 16 mV, under one sigma, to
+the 100 mV limit. The lowest collector at -15 dBm is 0.636 V at fast_cold.

@@ -32,7 +32,8 @@ into the design, and the test or run that covers it by name.
      - Gain 3, load drop 0.22 V, VREF 0.89 V +/- 10 mV. The output window is
        budgeted with a 3 sigma offset at the three extreme corners.
      - ``make window``: bench ``window`` over 20 mismatch samples at
-       slow_cold and fast_cold, VREF 0.88 V and 0.90 V (section 3).
+       slow_cold and fast_cold, VREF 0.88 V and 0.90 V
+       (``doc/design_checks.rst`` section 4).
    * - R2
      - high
      - A start-up that never fires reads as a pass, because the final current
@@ -51,7 +52,7 @@ into the design, and the test or run that covers it by name.
      - The load PMOS is sized at fast_hot for g of 0.1 or less. The simulated
        g is 0.045 there.
      - Row ``drift_mc`` at typ. ``make drift-fast-hot``: bench ``drift`` over
-       20 samples at fast_hot (section 3).
+       20 samples at fast_hot (``doc/design_checks.rst`` section 3).
    * - R4
      - medium
      - The coupling branch loads the 50 ohm port, so the port voltage squared
@@ -59,7 +60,7 @@ into the design, and the test or run that covers it by name.
      - Efficiency is defined against the matched port voltage. Rt and Cc are
        sized from an AC check at 61.5 GHz with wire loads.
      - ``make port``: bench ``port`` prints the return loss and the base
-       drive at typ.
+       drive at typ (``doc/design_checks.rst`` section 2).
    * - R5
      - medium
      - The carrier time of all benches came to 23 to 25 us, about three hours
