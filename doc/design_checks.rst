@@ -127,3 +127,46 @@ Every sample keeps every limit. The zero-input output has a sigma of 20 mV
 at slow_cold and 23 mV at fast_cold. The closest approach is 116 mV below
 VDD at fast_cold with VREF 0.90 V, which leaves 16 mV, under one sigma, to
 the 100 mV limit. The lowest collector at -15 dBm is 0.636 V at fast_cold.
+
+5 Overload at 0 dBm
+===================
+
+The function bench holds 0 dBm for 40 ns after the -15 dBm step, then
+returns to zero input. Its records from the CI run on commit a5d1397 were
+read again with the project's raw reader. OUT falls through the whole burst
+at every corner, and the largest rise inside the burst is 0.32 mV (fast_cold),
+so no phase reversal was seen. The collector array saturates and VBB sags,
+which lifts the replica collector and moves OUT further down. OUT at the end
+of the burst is the figure ``out_0dbm_v`` of the function bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - OUT at -15 dBm (V)
+     - OUT at the end of the burst (V)
+     - OUT 100 ns after the burst, from zero input (mV)
+   * - typ
+     - 0.521
+     - 0.243
+     - -1.8
+   * - slow_hot
+     - 0.687
+     - 0.362
+     - -13.0
+   * - slow_cold
+     - 0.438
+     - 0.253
+     - -6.2
+   * - fast_cold
+     - 0.284
+     - 0.068
+     - -0.2
+   * - fast_hot
+     - 0.617
+     - 0.225
+     - -0.4
+
+Recovery after the burst is slower than the hold pole. At typ and the slow
+corners OUT is still more than 10% of the -30 dBm change away from its zero
+level 100 ns after the burst.

@@ -44,6 +44,9 @@ def function(folder):
     }
     if -15.0 in change:
         figures["out_m15_v"] = zero - change[-15.0]
+    if 0.0 in change:
+        # OUT at the end of the 0 dBm burst; a phase reversal would lift it toward zero input
+        figures["out_0dbm_v"] = zero - change[0.0]
 
     # overload recovery, up to power-down
     rf = powered(record)
