@@ -89,8 +89,9 @@ into the design, and the test or run that covers it by name.
        near -14.5 dBm and the collector falls to 0.54 V at -10 dBm.
      - The PMOS is stated to take over above the binding range, and the cold
        stretch rows are expected unmet. An overload burst is added.
-     - Bench ``function`` prints ``recovery_ns`` and ``recovery_mv`` after a
-       0 dBm burst.
+     - Bench ``function`` prints ``out_0dbm_v``, ``recovery_ns`` and
+       ``recovery_mv`` around a 0 dBm burst (``doc/design_checks.rst``
+       section 5).
    * - A1
      - medium
      - At ss, wcs, -20 C and 1.32 V the replica collector is near 1.11 V, so
