@@ -66,6 +66,12 @@ labsqd design notes
    copies of the stability bench, and the loop gain read near 0 dB up to
    1 GHz. Each copy now has its own bias diode.
 
+2.5 Op-amp not stable as a follower
+   The op-amp is compensated for the feedback factors of the instrumentation
+   amplifier, 2/3 for A1 and 1/3 for A2. As a unity-gain follower into 2 pF
+   its phase margin is only 18 to 38 degrees, so it must not be reused that
+   way.
+
 3 Bias
 ======
 
