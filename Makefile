@@ -50,10 +50,10 @@ window:
 	    $(SIM) window --corner $$corner --samples 20 --at vref=0.88,0.90 | tee build/window_$$corner.log; \
 	done
 
-# First op-amp against the rail, slow and cold at the highest supply
+# First op-amp against the rail: row a1_rail at its own corner, supply, reference and samples
 a1-rail:
 	mkdir -p build
-	$(SIM) window --corner slow_cold --at vdd=1.32 --at vref=0.88 --samples 20 | tee build/a1_rail.log
+	$(SIM) rail | tee build/a1_rail.log
 
 # Drift over mismatch at the fast hot corner
 drift-fast-hot:

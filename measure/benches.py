@@ -207,12 +207,13 @@ def window(folder):
         return mean_over(time, plot[name], step.end - SETTLE_WINDOW, step.end)
 
     supply = settled("vdd", first)
+    first_amplifier = settled("vo1", first)
     return {
         "out_zero_v": zero,
         "out_m15_v": top.value,
         "vdd_minus_out_zero_mv": (supply - zero) * 1e3,
-        "a1_zero_v": settled("vo1", first),
-        "vdd_minus_a1_mv": (supply - settled("vo1", first)) * 1e3,
+        "a1_zero_v": first_amplifier,
+        "vdd_minus_a1_mv": (supply - first_amplifier) * 1e3,
         "cold_zero_v": settled("cold", first),
         "cold_m15_v": settled("cold", top),
     }
@@ -229,11 +230,13 @@ def rail(folder):
         return mean_over(time, plot[name], start, end)
 
     supply = settled("vdd")
+    first_amplifier = settled("vo1")
+    output = settled("out")
     return {
-        "a1_zero_v": settled("vo1"),
-        "vdd_minus_a1_mv": (supply - settled("vo1")) * 1e3,
-        "out_zero_v": settled("out"),
-        "vdd_minus_out_zero_mv": (supply - settled("out")) * 1e3,
+        "a1_zero_v": first_amplifier,
+        "vdd_minus_a1_mv": (supply - first_amplifier) * 1e3,
+        "out_zero_v": output,
+        "vdd_minus_out_zero_mv": (supply - output) * 1e3,
         "colr_zero_v": settled("colr"),
     }
 
