@@ -13,7 +13,7 @@ RUNS     := build/signoff
 # The post scripts run as python3, so the environment's own comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all transfer test pytest signoff window drift-fast-hot port a1-rail clean
+.PHONY: all transfer test pytest signoff window drift-corners crossed port a1-rail clean
 
 # ---------------------------------------------------------------- python environment
 $(STAMP): requirements.txt
@@ -44,24 +44,32 @@ signoff: $(STAMP)
 
 # ---------------------------------------------------------------- design checks
 # Output window over mismatch at both cold corners and both reference ends
-window:
+window: $(STAMP)
 	mkdir -p build
 	for corner in slow_cold fast_cold; do \
 	    $(SIM) window --corner $$corner --samples 20 --at vref=0.88,0.90 | tee build/window_$$corner.log; \
 	done
 
 # First op-amp against the rail: row a1_rail at its own corner, supply, reference and samples
-a1-rail:
+a1-rail: $(STAMP)
 	mkdir -p build
 	$(SIM) rail | tee build/a1_rail.log
 
-# Drift over mismatch at the fast hot corner
-drift-fast-hot:
+# Drift over mismatch at the corners that CI runs without samples
+drift-corners: $(STAMP)
 	mkdir -p build
-	$(SIM) drift --corner fast_hot --samples 20 | tee build/drift_fast_hot.log
+	for corner in slow_hot slow_cold fast_cold fast_hot; do \
+	    $(SIM) drift --corner $$corner --samples 20 --out build/drift/$$corner | tee build/drift_$$corner.log; \
+	done
+
+# Each block's shortest benches at the crossings of the corner ranges
+crossed: $(STAMP)
+	mkdir -p build
+	signoff sim signoff/crossed/labsqd_crossed.toml startup stability rail window \
+	    --out build/crossed | tee build/crossed.log
 
 # Return loss and base drive at 61.5 GHz
-port:
+port: $(STAMP)
 	mkdir -p build
 	$(SIM) port --corner typ | tee build/port.log
 

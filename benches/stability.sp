@@ -13,10 +13,10 @@
 * the bench can break either loop. The 2 pF sampling load sits on side B.
 .subckt loops COLD COLR VREF VDD VSS O1A O1B O2A O2B
 
-* Each copy has its own bias diode, so the injected signal cannot reach
-* the other copies through a shared NBIAS.
-IBIAS VDD  NBIAS 10u
-XMB   NBIAS NBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* Each copy has its own bias cell, so the injected signal cannot reach
+* the other copies through a shared NBIAS. IREF drives no mirror here and is
+* tied to VDD.
+XBIAS VSS  VDD  NBIAS VDD VSS bias
 
 XA1   COLR FB1  O1A  NBIAS VSS VDD VSS opamp
 XR1A  VREF R1M  VSS  rppd w={gain_unit_w} l={gain_unit_l}

@@ -103,3 +103,145 @@ into the design, and the test or run that covers it by name.
        worst output went from 46.8 mV to 69.3 mV below VDD.
      - Own row ``a1_rail`` (bench ``rail``, slow_cold at 1.32 V and VREF
        0.88 V, 20 samples, at least 50 mV).
+
+2 First-circuit review
+======================
+
+The first whole circuit met every binding row on the schematic at the five
+corners. It was then read again at a design review, with short single-corner
+runs on a copy: a DC sweep of the load alone, ``.noise`` with its
+contribution summary, a square-law current injected at COLD with no carrier,
+the stability deck fed from the bias cell, a release run, and 20 ns carrier
+windows for CPU time. The findings concern what the locked rows do not see.
+The table gives each failing case, its severity, the fix and the test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - high
+     - The compressing load did not compress. At the -15 dBm collector level
+       the 10 um by 1 um PMOS carried 0.15% of the load current at
+       slow_cold, 0.95% at typ and 5.8% at fast_cold, so the slopes from -28
+       to -15 dBm were those of a plain square law.
+     - The PMOS is sized for the most compression above -15 dBm that keeps g
+       at or below 0.1 at fast_hot, in three recorded attempts.
+     - The load trade in ``doc/design_notes.rst`` section 7. Stretch rows
+       ``range_wide_*`` at every corner. ``make drift-corners``.
+   * - F2
+     - medium
+     - The slope rows next to -30 dBm read a bench artifact. The -30 dBm
+       step was held 150 ns while its 40 ns neighbours settled to about 83%
+       of a step, so an exact square law read 1.181 and 0.835 next to
+       -30 dBm at slow_hot.
+     - Every step of the staircase has the same length, and each is read by
+       fitting its measured tail. Responsivity comes from the same reading.
+     - ``make chain``: a square-law current injected at COLD, read by the
+       project's staircase code, with every slope within 0.02 of 1.000 at
+       typ and slow_hot. Test ``test_staircase_with_lag_gives_true_slopes``.
+   * - F3
+     - medium
+     - The two 3 kOhm base-feed resistors made 81% of the output noise power
+       at 1 MHz at typ and 73% at slow_hot.
+     - RB is sized for the least NEP within 0.3 dB of base-drive loss.
+     - Row ``nep`` at every corner. The contribution tables in
+       ``doc/design_checks.rst`` section 6.
+   * - F4
+     - low
+     - The stability bench biased the op-amps from an ideal 10 uA source.
+       Fed from the bias cell, the least phase margin moved from slow_cold
+       to fast_cold.
+     - Each loop copy of the stability bench has its own instance of the
+       bias cell.
+     - Row ``phase_margin``.
+   * - F5
+     - low
+     - The carrier window starts from an operating point with power-down
+       low, and the release run was judged only as alive. 300 ns after the
+       release OUT was still 6.7 mV off at slow_hot.
+     - The release runs 3 us with no carrier, and the difference between
+       its settled output and the operating point of the carrier window is
+       judged.
+     - Own row ``release_error`` at every corner.
+   * - F6
+     - high
+     - The whole CI run took 597 CPU-min. A CI machine may have two cores and
+       a run has 120 min.
+     - Pre-warped carrier at 10 points a cycle with trtol 50, a uniform
+       staircase read by its measured tail, shorter windows where a figure
+       allows it, and the overload burst moved to a make target. The whole
+       of CI is budgeted at 180 CPU-min.
+     - The CPU time of each bench and of the whole CI run in
+       ``doc/design_notes.rst`` section 6.
+
+3 Review of the revised plan
+============================
+
+The revised plan was read again by hand calculation from the plan, the first
+circuit's records and the kit's files. The table gives each finding in the
+same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - P1
+     - high
+     - The revised load claimed weak inversion up to the compression current
+       with a W/L of several hundred. At a given drop the inversion
+       coefficient is set by the drop less the threshold, not by W/L, so the
+       PMOS is in moderate inversion at the top of the range at any width.
+       At -10 dBm at fast_cold a W/L of 80 swings COLD to 0.50 to 0.54 V,
+       below the 0.60 V floor of the input pair at 1.08 V.
+     - The range stays on the square law to -15 dBm. The PMOS is sized for
+       the most compression above it within g of 0.1 at fast_hot. The cold
+       stretch rows are expected unmet.
+     - Stretch rows ``range_wide_*``. The load trade in
+       ``doc/design_notes.rst`` section 7.
+   * - P2
+     - high
+     - With g of 0.2 at fast_hot the HBT offset moves 1.0 to 1.3 mV sigma
+       over temperature, and the worst of 20 samples reaches 1.1 to 1.3 uW.
+     - g stays at or below 0.1 at fast_hot.
+     - ``make drift-corners``: drift over 20 samples at each corner
+       (``doc/design_checks.rst`` section 3).
+   * - P3
+     - medium
+     - A PMOS of W/L 300 to 600 adds 0.8 to 1.6 pF at the collector, which
+       puts the hold pole onto A2's closed-loop pole, and 25 ns steps then
+       leave 38 to 51% unsettled.
+     - The hold pole stays at or above 10 MHz and at least twice A2's
+       closed-loop pole, with the PMOS counted in Ch.
+     - The load trade in ``doc/design_notes.rst`` section 7. ``make
+       chain``.
+   * - P4
+     - medium
+     - The CPU budget closed only at the isolated-window rate, and the first
+       CI ran 1.4 times slower. Carrying the release into a carrier run
+       adds 63 CPU-min.
+     - The release is judged by an own row with no carrier. New decks are
+       timed on two cores before the windows are fixed.
+     - Row ``release_error``. The CPU time of the whole CI run in
+       ``doc/design_notes.rst`` section 6.
+   * - P5
+     - medium
+     - An interleaved array of 48 cells puts about 30 fF on the detector
+       base net, about 1.5 dB of responsivity, which the schematic did not
+       carry.
+     - Rows R D D R around one short base spine, the mirror units outside
+       the RF wiring, the planned base-net capacitance in ``core`` before
+       the drawing, and Cc and Rt sized with it.
+     - Row ``responsivity`` on the extracted core at every corner. Own row
+       ``core_responsivity`` of the drawn core.
