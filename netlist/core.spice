@@ -8,25 +8,33 @@
 * -----------------------------------------------------------------------------
 * RF termination and coupling
 * -----------------------------------------------------------------------------
-* Rt of 75 Ohm sits above the 54 Ohm conductance match. The port stays
-* capacitive without a matching line, so the match costs little, and the
-* higher port voltage raises the responsivity by 20%.
-XRTD   RFIN     VSS      VSS  rppd      w=10u   l=2.6u
-XCCD   RFIN     BASED         cap_cmim  w=20u   l=20u
+* The port stays capacitive without a matching line, so base drive rises with
+* both Rt and Cc. Rt of 95 Ohm keeps the port conductance at 0.81/50 Ohm, as
+* 75 Ohm did with the smaller Cc, so the tap sees no more resistive mismatch.
+* With the planned base wiring, Cc of 28 um and Rt of 95 Ohm give 0.47 dB more
+* base drive at slow_hot than 20 um and 75 Ohm; a further 4 um of Cc adds
+* about 0.06 dB.
+XRTD   RFIN     VSS      VSS  rppd      w=10u   l=3.4u
+XCCD   RFIN     BASED         cap_cmim  w=28u   l=28u
 
 * Dummy port gives the replica the detector's base impedance
-XRTR   DUMMY    VSS      VSS  rppd      w=10u   l=2.6u
-XCCR   DUMMY    BASER         cap_cmim  w=20u   l=20u
+XRTR   DUMMY    VSS      VSS  rppd      w=10u   l=3.4u
+XCCR   DUMMY    BASER         cap_cmim  w=28u   l=28u
 
 * -----------------------------------------------------------------------------
 * Base bias
 * -----------------------------------------------------------------------------
-* One RB per group of 16 drives a shared base net. It has the noise of 16
-* separate 48 kOhm resistors in 1/16 of their area, and at 61.5 GHz it is
-* about 100 times the base impedance.
-XRBD   IREF     BASED    VSS  rppd      w=1u    l=11.4u
-XRBR   IREF     BASER    VSS  rppd      w=1u    l=11.4u
+* One RB per group of 16 drives a shared base net. Its thermal noise reaches
+* the collector through gm, so 290 Ohm instead of 3 kOhm halves the output
+* noise, for 0.29 dB less base drive at typ; 280 Ohm would pass 0.3 dB.
+XRBD   IREF     BASED    VSS  rppd      w=2u    l=2u
+XRBR   IREF     BASER    VSS  rppd      w=2u    l=2u
 XCBB   IREF     VSS           cap_cmim  w=26u   l=26u
+
+* Estimated base spine wiring of the 48-cell array, taken out when the block
+* is drawn; the extracted netlist then carries the real one
+CWBASED BASED    VSS  30f
+CWBASER BASER    VSS  30f
 
 * 16 units for a 1:1 mirror to each group of 16. Four units left 5% sigma of
 * common current error, which put the first op-amp within 47 mV of VDD at
@@ -95,16 +103,19 @@ XQR16  COLR     BASER    VSS  VSS  npn13G2
 XRLD   VDD      COLD     VSS  rppd      w=2u    l=34u
 XRLR   VDD      COLR     VSS  rppd      w=2u    l=34u
 
-* W/L of 10 keeps g below 0.1 at fast_hot
-* Junction areas as=ad=w*0.29u, ps=pd=2*(w+0.29u)
-XMLD   COLD     COLD     VDD  VDD  sg13_lv_pmos  w=10u  l=1u  ng=2  as=2.9p  ad=2.9p  ps=20.58u  pd=20.58u
-XMLR   COLR     COLR     VDD  VDD  sg13_lv_pmos  w=10u  l=1u  ng=2  as=2.9p  ad=2.9p  ps=20.58u  pd=20.58u
+* W/L of 25 puts g at 0.097 at fast_hot, against 0.1 for drift over mismatch.
+* At that g the shortest of the lengths tried compresses hardest above -15 dBm:
+* 35% of the load current at -10 dBm at fast_cold, 34% at L=1u, 33% at L=2u.
+* Junction areas as=ad=w*0.29u, ps=pd=2*(w+ng*0.29u)
+XMLD   COLD     COLD     VDD  VDD  sg13_lv_pmos  w=12.5u  l=0.5u  ng=3  as=3.625p  ad=3.625p  ps=26.74u  pd=26.74u
+XMLR   COLR     COLR     VDD  VDD  sg13_lv_pmos  w=12.5u  l=0.5u  ng=3  as=3.625p  ad=3.625p  ps=26.74u  pd=26.74u
 
 * -----------------------------------------------------------------------------
 * Hold capacitors
 * -----------------------------------------------------------------------------
-* 1.1 pF puts the hold pole at 20 MHz with 0.3 pF of input gates
-XCHD   COLD     VSS           cap_cmim  w=27u   l=27u
-XCHR   COLR     VSS           cap_cmim  w=27u   l=27u
+* 14 um keeps the hold pole above twice the closed-loop pole of the second
+* op-amp at every corner; fast_cold is the closest, 72 MHz against 27.5 MHz
+XCHD   COLD     VSS           cap_cmim  w=14u   l=14u
+XCHR   COLR     VSS           cap_cmim  w=14u   l=14u
 
 .ends core
