@@ -14,12 +14,14 @@
 * With the planned base wiring, Cc of 28 um and Rt of 95 Ohm give 0.47 dB more
 * base drive at slow_hot than 20 um and 75 Ohm; a further 4 um of Cc adds
 * about 0.06 dB.
+* Each Cc lists its base net first, which puts that net on the top plate. The
+* bottom plate's 8 fF to the substrate then loads the port instead of the base.
 XRTD   RFIN     VSS      VSS  rppd      w=10u   l=3.4u
-XCCD   RFIN     BASED         cap_cmim  w=28u   l=28u
+XCCD   BASED    RFIN          cap_cmim  w=28u   l=28u
 
 * Dummy port gives the replica the detector's base impedance
 XRTR   DUMMY    VSS      VSS  rppd      w=10u   l=3.4u
-XCCR   DUMMY    BASER         cap_cmim  w=28u   l=28u
+XCCR   BASER    DUMMY         cap_cmim  w=28u   l=28u
 
 * -----------------------------------------------------------------------------
 * Base bias
@@ -30,11 +32,6 @@ XCCR   DUMMY    BASER         cap_cmim  w=28u   l=28u
 XRBD   IREF     BASED    VSS  rppd      w=2u    l=2u
 XRBR   IREF     BASER    VSS  rppd      w=2u    l=2u
 XCBB   IREF     VSS           cap_cmim  w=26u   l=26u
-
-* Estimated base spine wiring of the 48-cell array, taken out when the block
-* is drawn; the extracted netlist then carries the real one
-CWBASED BASED    VSS  30f
-CWBASER BASER    VSS  30f
 
 * 16 units for a 1:1 mirror to each group of 16. Four units left 5% sigma of
 * common current error, which put the first op-amp within 47 mV of VDD at

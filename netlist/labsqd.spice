@@ -11,10 +11,6 @@ XCORE  RFIN IREF COLD COLR VDD VSS              core
 XAMP   COLD COLR VREF OUT NBIAS PD VDD VSS      inamp
 
 * estimated wire loads, removed for each block once it is drawn
-CWRFIN RFIN  VSS 25f
-CWIREF IREF  VSS 10f
-CWCOLD COLD  VSS 15f
-CWCOLR COLR  VSS 15f
 CWNB   NBIAS VSS 20f
 CWREF  VREF  VSS 10f
 CWPD   PD    VSS 5f

@@ -1,0 +1,49 @@
+# -----------------------------------------------------------------------------
+# draw.tcl
+# Painting helpers shared by the layout scripts
+# -----------------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# One cut with its metals; hx and hy are the half sizes of the cut's area
+proc via {cut x y {hx 0.145} {hy 0.145}} {
+    rect $cut [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+
+# Stacked cuts from metal lower to metal upper (1 to 6)
+proc stack {x y lower upper} {
+    for {set level $lower} {$level < $upper} {incr level} {
+        if {$level == 5} {
+            rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+            via via5 $x $y 0.31 0.31
+        } else {
+            via via$level $x $y 0.2 0.2
+        }
+    }
+}
+
+# A kit generator's cell, checked first; the box is left in the new cell,
+# so the cell being drawn is loaded again
+proc device {top type parameters} {
+    set checked [sg13g2::${type}_check [dict merge [sg13g2::${type}_defaults] $parameters]]
+    set cell [magic::gencell_makecell sg13g2::$type {*}$checked]
+    load $top
+    return $cell
+}
+
+# Places a cell by its origin
+proc place {cell x y {orientation 0}} {
+    box values $x $y $x $y
+    getcell $cell $orientation child 0 0
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
