@@ -6,20 +6,21 @@
 
 .include benches/fixture.spice
 
-Vdbm   dbm 0 PWL(0n -200 5n -200 6n -30 70n -30)
+* one -30 dBm step, read by its fitted tail
+Vdbm   dbm 0 PWL(0n -200 5n -200 6n -30 50n -30)
 Vpd    pdsource 0 0
 
 .control
-* 12 points a carrier cycle
-let t_max = 1 / (12 * 61.5e9)
+* no rejected carrier steps
+option trtol = 50
 
 option temp = -20
-tran 1n 70n 0 $&t_max
+tran 1n 50n 0 $&carrier_step
 let colr = v(xdut.colr)
 write drift_cold.raw v(dbm) v(out) v(vdd) v(idd) colr
 
 option temp = 85
-tran 1n 70n 0 $&t_max
+tran 1n 50n 0 $&carrier_step
 let colr = v(xdut.colr)
 write drift_hot.raw v(dbm) v(out) v(vdd) v(idd) colr
 

@@ -1,31 +1,31 @@
-* function: power-down release, then zero input, -30, -15 and 0 dBm, zero input, power-down
+* function: power-down release with no carrier, then -30 dBm from zero input
 * -----------------------------------------------------------------------------
 * function.sp
-* Whole detector from power-down release through overload
+* Whole detector from power-down release to -30 dBm
 * -----------------------------------------------------------------------------
 
 .include benches/fixture.spice
 
 .param pd_on    = 1
-.param pd_again = 100u
+.param pd_again = 3u
 .param rf_on    = 0
 Vpd    pdsource 0 DC 0 PWL(0 {vdd * pd_on} 10n {vdd * pd_on} 11n 0 {pd_again} 0 {pd_again + 1n} {vdd})
-Vdbm   dbm 0 PWL(0n -200 5n -200 6n -30 85n -30 86n -15 145n -15 146n 0 185n 0 186n -200 325n -200)
+Vdbm   dbm 0 PWL(0n -200 5n -200 6n -30 50n -30)
 
 .control
-* release from power-down with no carrier, so no carrier step limit
-tran 5n 3u
+* release from power-down and power-down again, with no carrier
+tran 5n 3.1u
 let colr = v(xdut.colr)
 write function_release.raw v(dbm) v(out) v(vdd) v(idd) colr v(pd)
 
-* RF window from the zero-input operating point, power-down again at 285 ns
+* -30 dBm from the zero-input operating point, read by its fitted tail
 alterparam pd_on = 0
+alterparam pd_again = 1
 alterparam rf_on = 1
-alterparam pd_again = 285n
 reset
-* 12 points a carrier cycle
-let t_max = 1 / (12 * 61.5e9)
-tran 1n 325n 0 $&t_max
+* no rejected carrier steps
+option trtol = 50
+tran 1n 50n 0 $&carrier_step
 let colr = v(xdut.colr)
 write function.raw v(dbm) v(out) v(vdd) v(idd) colr v(pd)
 .endc

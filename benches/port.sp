@@ -13,6 +13,12 @@ Vpd    pdsource 0 0
 Iac    0 rfin DC 0 AC {1 / r_source}
 
 .control
+* operating point, so that a dead bias or detector gives no figure
+op
+let idd  = -i(vsup)
+let drop = v(vdd) - v(xdut.colr)
+write port_op.raw idd drop
+
 ac lin 1 61.5e9 61.5e9
 let port = v(rfin)
 let base = v(xdut.xcore.based)

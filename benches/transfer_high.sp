@@ -6,18 +6,19 @@
 
 .include benches/fixture.spice
 
-* staircase of 40 ns steps: two lead-in steps before -28 dBm
+* uniform staircase of 30 ns steps, each step read by its fitted tail; the
+* two lead-in steps carry the larger error of the first step after zero input
 Vdbm   dbm 0 PWL(
-+ 0n -200 5n -200 6n -30 45n -30 46n -29 85n -29 86n -28 125n -28 126n -27 165n -27 166n -26
-+ 205n -26 206n -25 245n -25 246n -24 285n -24 286n -23 325n -23 326n -22 365n -22 366n -21 405n -21
-+ 406n -20 445n -20 446n -19 485n -19 486n -18 525n -18 526n -17 565n -17 566n -16 605n -16 606n -15
-+ 645n -15 646n -14 685n -14 686n -13 725n -13 726n -12 765n -12 766n -11 805n -11 806n -10 845n -10 )
++ 0n -200 5n -200 6n -30 35n -30 36n -29 65n -29 66n -28 95n -28 96n -27 125n -27 126n -26 155n -26
++ 156n -25 185n -25 186n -24 215n -24 216n -23 245n -23 246n -22 275n -22 276n -21 305n -21 306n -20
++ 335n -20 336n -19 365n -19 366n -18 395n -18 396n -17 425n -17 426n -16 455n -16 456n -15 485n -15
++ 486n -14 515n -14 516n -13 545n -13 546n -12 575n -12 576n -11 605n -11 606n -10 635n -10 )
 Vpd    pdsource 0 0
 
 .control
-* 12 points a carrier cycle
-let t_max = 1 / (12 * 61.5e9)
-tran 1n 845n 0 $&t_max
+* no rejected carrier steps
+option trtol = 50
+tran 1n 635n 0 $&carrier_step
 let colr = v(xdut.colr)
 write transfer_high.raw v(dbm) v(out) v(vdd) v(idd) colr
 .endc

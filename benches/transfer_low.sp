@@ -6,18 +6,19 @@
 
 .include benches/fixture.spice
 
-* staircase of 40 ns steps: two lead-in steps, -30 dBm held 150 ns
+* uniform staircase of 25 ns steps, each step read by its fitted tail; the
+* two lead-in steps carry the larger error of the first step after zero input
 Vdbm   dbm 0 PWL(
-+ 0n -200 5n -200 6n -47 45n -47 46n -46 85n -46 86n -45 125n -45 126n -44 165n -44 166n -43
-+ 205n -43 206n -42 245n -42 246n -41 285n -41 286n -40 325n -40 326n -39 365n -39 366n -38 405n -38
-+ 406n -37 445n -37 446n -36 485n -36 486n -35 525n -35 526n -34 565n -34 566n -33 605n -33 606n -32
-+ 645n -32 646n -31 685n -31 686n -30 835n -30 836n -29 875n -29 876n -28 915n -28 )
++ 0n -200 5n -200 6n -47 30n -47 31n -46 55n -46 56n -45 80n -45 81n -44 105n -44 106n -43 130n -43
++ 131n -42 155n -42 156n -41 180n -41 181n -40 205n -40 206n -39 230n -39 231n -38 255n -38 256n -37
++ 280n -37 281n -36 305n -36 306n -35 330n -35 331n -34 355n -34 356n -33 380n -33 381n -32 405n -32
++ 406n -31 430n -31 431n -30 455n -30 456n -29 480n -29 481n -28 505n -28 )
 Vpd    pdsource 0 0
 
 .control
-* 12 points a carrier cycle
-let t_max = 1 / (12 * 61.5e9)
-tran 1n 915n 0 $&t_max
+* no rejected carrier steps
+option trtol = 50
+tran 1n 505n 0 $&carrier_step
 let colr = v(xdut.colr)
 write transfer_low.raw v(dbm) v(out) v(vdd) v(idd) colr
 .endc

@@ -10,9 +10,9 @@ Vdbm   dbm 0 PWL(0n -200 5n -200 6n -15 65n -15)
 Vpd    pdsource 0 0
 
 .control
-* 12 points a carrier cycle
-let t_max = 1 / (12 * 61.5e9)
-tran 1n 65n 0 $&t_max
+* no rejected carrier steps
+option trtol = 50
+tran 1n 65n 0 $&carrier_step
 let colr = v(xdut.colr)
 let cold = v(xdut.cold)
 let vo1  = v(xdut.xamp.vo1)

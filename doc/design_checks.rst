@@ -23,7 +23,9 @@ analysis at 61.5 GHz (``make port``, and ``signoff sim signoff/labsqd.toml
 port --corner CORNER`` for the other corners). The base drive is taken at the
 shared base net of the detector array, because the kit's VBIC model has no
 probe on its internal junction. It is the base voltage squared over the
-matched port voltage squared.
+matched port voltage squared. The table gives the figures of the schematic
+core with RB of 293 ohm, Cc of 28 um, Rt of 95 ohm and the 30 fF of planned
+base wiring, on commit 85d6400.
 
 .. list-table::
    :header-rows: 1
@@ -33,51 +35,80 @@ matched port voltage squared.
      - port voltage squared over matched
      - base drive
    * - typ
-     - 3.04
-     - 0.623
-     - 0.496
+     - 2.01
+     - 0.461
+     - 0.391
    * - slow_hot
-     - 2.75
-     - 0.576
-     - 0.457
+     - 1.84
+     - 0.426
+     - 0.362
    * - fast_cold
-     - 3.48
-     - 0.664
-     - 0.530
+     - 2.27
+     - 0.495
+     - 0.418
 
 The port is capacitive, so no termination value matches it without an
-inductive line. Rt and Cc were chosen for the most base drive at slow_hot.
+inductive line. The base drive rises with both Cc and Rt over the whole range
+tried. Rt was therefore held where the port conductance stays at the
+0.81/50 ohm of the first core, and Cc was taken where a further 4 um adds
+less than 0.06 dB. The first core, with RB of 3 kOhm, Cc of 20 um, Rt of
+75 ohm and no base wiring, gave 0.496 at typ and 0.457 at slow_hot.
 
-3 Drift over mismatch at fast_hot
-=================================
+3 Drift over mismatch at every corner
+=====================================
 
-The drift bench was run over 20 fixed-seed mismatch samples at fast_hot
-(``make drift-fast-hot``, which is ``signoff sim signoff/labsqd.toml drift
---corner fast_hot --samples 20``). The zero-input output is taken at -20, 27
-and 85 C with the fast process and 1.32 V, and its spread is divided by the
-smaller responsivity of the two temperature ends.
+CI runs the drift row over 20 fixed-seed mismatch samples at typ alone. The
+drift bench was run over the same 20 samples at the other four corners
+(``make drift-corners``, which is ``signoff sim signoff/labsqd.toml drift
+--corner CORNER --samples 20``). The bench takes the zero-input output at
+-20, 27 and 85 C and divides its spread by the smaller responsivity of the
+two temperature ends. It sets its own temperatures, so slow_hot and
+slow_cold differ in nothing and gave the same figures. The slow and
+fast_cold runs used the schematic of commit 85d6400 with 30 fF of planned
+base wiring. The fast_hot run came after the layout had landed and used the
+extracted core and pair, with every finger extracted as a device of its
+own. The table gives the nominal figure and the range over the samples.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - nominal
-     - over 20 samples
-   * - drift (uW)
-     - 0.175
-     - 0.030 to 0.310
-   * - zero-input output at 27 C (V)
-     - 0.895
-     - 0.870 to 0.961, sigma 23 mV
-   * - responsivity at -20 C (kV/W)
-     - 18.1
-     - 17.2 to 19.0
-   * - responsivity at 85 C (kV/W)
-     - 8.6
-     - 8.3 to 9.0
+   * - corner
+     - netlist
+     - drift, nominal (uW)
+     - drift over 20 samples (uW)
+     - responsivity at 85 C over 20 samples (kV/W)
+     - CPU for 21 runs (min)
+   * - slow_hot
+     - schematic
+     - 0.039
+     - 0.007 to 0.352
+     - 5.16 to 5.61
+     - 38.8
+   * - slow_cold
+     - schematic
+     - 0.039
+     - 0.007 to 0.352
+     - 5.16 to 5.61
+     - 34.1
+   * - fast_cold
+     - schematic
+     - 0.051
+     - 0.006 to 0.643
+     - 6.44 to 6.86
+     - 29.5
+   * - fast_hot
+     - extracted
+     - 0.190
+     - 0.095 to 0.733
+     - 8.14 to 8.50
+     - 41.6
 
-The worst sample drifts 0.31 uW against the 1 uW limit. The plan expected
-about 0.5 uW here, with g near 0.1. The simulated g at fast_hot is 0.045.
+Every sample keeps the 1 uW limit. The worst sample is 0.73 uW at fast_hot,
+where the load conductance ratio g is highest (0.097). The estimate of the
+load trade gave 0.53 uW there (``doc/design_notes.rst`` section 7.2). That
+estimate used the schematic, whose 20 samples are other draws than those of
+the extraction, which has a device for every finger. The zero-input output
+has a sigma of 21 to 28 mV over the corners.
 
 4 Output window over mismatch at the cold corners
 =================================================
@@ -85,9 +116,10 @@ about 0.5 uW here, with g near 0.1. The simulated g at fast_hot is 0.045.
 The window bench was run over 20 fixed-seed mismatch samples at slow_cold and
 fast_cold, each at VREF 0.88 V and 0.90 V (``make window``, which is
 ``signoff sim signoff/labsqd.toml window --corner CORNER --samples 20 --at
-vref=0.88,0.90``). Both corners run at 1.08 V. The bench holds zero input,
-then steps to -15 dBm for 60 ns. The table gives the range over the 20
-samples and the limit that each figure must keep.
+vref=0.88,0.90``), on the schematic of commit 85d6400 with the estimated
+wire loads. Both corners run at 1.08 V. The bench holds zero input, then
+steps to -15 dBm for 60 ns. The table gives the range over the 20 samples
+and the limit that each figure must keep.
 
 .. list-table::
    :header-rows: 1
@@ -100,33 +132,34 @@ samples and the limit that each figure must keep.
      - fast_cold, VREF 0.90 V
    * - VDD minus OUT at zero input (mV)
      - at least 100
-     - 141.6 to 220.4
-     - 122.1 to 200.9
-     - 135.6 to 225.1
-     - 116.1 to 205.6
+     - 140.7 to 220.9
+     - 121.3 to 201.4
+     - 135.5 to 225.2
+     - 116.1 to 205.7
    * - OUT at -15 dBm (V)
      - at least 0.1
-     - 0.388 to 0.463
-     - 0.413 to 0.484
-     - 0.248 to 0.320
-     - 0.267 to 0.342
+     - 0.469 to 0.553
+     - 0.490 to 0.574
+     - 0.400 to 0.475
+     - 0.421 to 0.494
    * - COLD at -15 dBm (V)
      - at least 0.60
-     - 0.707 to 0.745
-     - 0.707 to 0.745
-     - 0.636 to 0.672
-     - 0.636 to 0.672
+     - 0.733 to 0.771
+     - 0.733 to 0.771
+     - 0.682 to 0.713
+     - 0.682 to 0.713
    * - VDD minus the first op-amp output (mV)
      - at least 50
-     - 181.6 to 224.3
-     - 191.5 to 234.2
-     - 220.6 to 268.8
-     - 230.4 to 278.6
+     - 184.1 to 227.6
+     - 193.9 to 237.4
+     - 221.5 to 269.9
+     - 231.3 to 279.7
 
-Every sample keeps every limit. The zero-input output has a sigma of 20 mV
+Every sample keeps every limit. The zero-input output has a sigma of 21 mV
 at slow_cold and 23 mV at fast_cold. The closest approach is 116 mV below
 VDD at fast_cold with VREF 0.90 V, which leaves 16 mV, under one sigma, to
-the 100 mV limit. The lowest collector at -15 dBm is 0.636 V at fast_cold.
+the 100 mV limit. The lowest collector at -15 dBm is 0.682 V at fast_cold,
+against 0.636 V in the first core, whose base drive was about 1 dB higher.
 
 5 Overload at 0 dBm
 ===================
@@ -170,3 +203,188 @@ of the burst is the figure ``out_0dbm_v`` of the function bench.
 Recovery after the burst is slower than the hold pole. At typ and the slow
 corners OUT is still more than 10% of the -30 dBm change away from its zero
 level 100 ns after the burst.
+
+6 Noise contributions at 1 MHz
+==============================
+
+The ``.noise`` contribution summary at zero input was taken with bench
+``load_noise`` (``make noise-table``, which is ``signoff sim
+signoff/labsqd.toml load_noise --corner CORNER`` at typ and slow_hot). The
+table gives each group's share of the output noise power before and after
+RB was cut from 3 kOhm to 293 ohm and the port was resized. In the first
+core the resistor XRBD alone gave 171.7 nV/rtHz at OUT at typ, of which its
+body thermal noise was 169.7 nV/rtHz, so rppd does make thermal noise in
+``.noise``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - typ, RB 3 kOhm
+     - typ, RB 293 ohm
+     - slow_hot, RB 3 kOhm
+     - slow_hot, RB 293 ohm
+   * - output noise at 1 MHz (nV/rtHz)
+     - 267.7
+     - 137.9
+     - 257.6
+     - 149.8
+   * - base-feed resistors RB
+     - 81.3%
+     - 30.7%
+     - 72.9%
+     - 21.7%
+   * - detector and replica HBTs
+     - 8.2%
+     - 29.7%
+     - 9.8%
+     - 27.3%
+   * - op-amp PMOS loads
+     - 4.0%
+     - 15.1%
+     - 7.3%
+     - 21.6%
+   * - gain resistors
+     - 2.6%
+     - 9.9%
+     - 3.7%
+     - 10.9%
+   * - op-amp input pairs
+     - 2.0%
+     - 7.6%
+     - 3.5%
+     - 10.3%
+   * - load resistors RL
+     - 1.8%
+     - 6.8%
+     - 2.7%
+     - 7.8%
+   * - load PMOS, mirror, Rt and the rest
+     - 0.1%
+     - 0.3%
+     - 0.1%
+     - 0.5%
+
+RB was chosen from the sweep below, made with the port bench's AC deck and
+``load_noise`` on a copy of the first core (Cc 20 um, Rt 75 ohm, no base
+wiring). The NEP there is an estimate that scales the first core's NEP by
+the ratios of output noise and base drive. 293 ohm is the least RB whose
+base-drive loss stays within 0.3 dB at typ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RB (ohm)
+     - base drive loss, typ (dB)
+     - NEP, typ (pW/rtHz)
+     - base drive loss, slow_hot (dB)
+     - NEP, slow_hot (pW/rtHz)
+   * - 2999
+     - 0
+     - 24.7
+     - 0
+     - 40.7
+   * - 810
+     - 0.09
+     - 16.1
+     - 0.08
+     - 28.4
+   * - 423
+     - 0.19
+     - 14.2
+     - 0.16
+     - 25.7
+   * - 293
+     - 0.29
+     - 13.6
+     - 0.25
+     - 25.1
+   * - 281
+     - 0.31
+     - 13.6
+     - 0.26
+     - 25.0
+   * - 216
+     - 0.42
+     - 13.4
+     - 0.36
+     - 25.0
+
+7 Crossed corners
+=================
+
+Each block's shortest benches were run once at the crossings that the
+specification's ranges allow, with the configuration
+``signoff/crossed/labsqd_crossed.toml`` (``make crossed``). Its corners are
+slow and cold at 1.32 V, fast and hot at 1.08 V, and each MOS corner against
+the opposite passive and HBT corner at both temperature ends. The bias was
+judged by bench ``startup``, the amplifier by ``stability`` and the core by
+``rail`` and ``window`` (zero input, then -15 dBm for 60 ns, VREF 0.89 V).
+The runs used the schematic on commit 85d6400 with the stability deck fed
+from the bias cell. The table gives the figures that bound each block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - MOS, passives and HBT
+     - VDD (V), temp (C)
+     - start-up (us)
+     - phase margin (deg)
+     - VDD minus A1 (mV)
+     - COLD at -15 dBm (V)
+     - OUT at -15 dBm (V)
+   * - slow_cold_high
+     - ss, wcs
+     - 1.32, -20
+     - 1.55
+     - 74.9
+     - 95.8
+     - 0.984
+     - 0.471
+   * - fast_hot_low
+     - ff, bcs
+     - 1.08, 85
+     - 1.78
+     - 86.0
+     - 247.4
+     - 0.778
+     - 0.683
+   * - ss_bcs_cold
+     - ss, bcs
+     - 1.08, -20
+     - 1.27
+     - 73.6
+     - 240.5
+     - 0.685
+     - 0.368
+   * - ss_bcs_hot
+     - ss, bcs
+     - 1.08, 85
+     - 1.35
+     - 86.6
+     - 246.5
+     - 0.769
+     - 0.656
+   * - ff_wcs_cold
+     - ff, wcs
+     - 1.08, -20
+     - 1.51
+     - 67.1
+     - 213.6
+     - 0.751
+     - 0.531
+   * - ff_wcs_hot
+     - ff, wcs
+     - 1.32, 85
+     - 1.62
+     - 90.7
+     - 101.6
+     - 1.052
+     - 0.738
+
+No block stopped working and no row limit was missed at any crossing. The
+closest approach is the first op-amp output at slow and cold at 1.32 V,
+95.8 mV below VDD at VREF 0.89 V, which row ``a1_rail`` covers over 20
+samples at VREF 0.88 V. The lowest collector at -15 dBm is 0.685 V, at ss
+with bcs and -20 C, against the 0.60 V floor of the input pair.

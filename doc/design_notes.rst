@@ -37,6 +37,32 @@ labsqd design notes
    change then read 0.06 mV against 1.16 mV with the step held to 1/16 of a
    cycle. Every RF window sets the maximum step from the carrier.
 
+1.5 Base-feed resistors made most of the noise
+   With 3 kOhm base-feed resistors, RB made 81% of the output noise power
+   at 1 MHz at typ and 73% at slow_hot. Its thermal noise reaches the base
+   through the junction resistance and the collector through gm. RB was cut
+   to 293 Ohm (rppd 2 um by 2 um), the least NEP within 0.3 dB of base-drive
+   loss, which halved the output noise. The trade is in
+   ``doc/design_checks.rst`` section 6.
+
+1.6 Planned base wiring costs a decibel
+   The drawn array of 48 units was planned to put about 30 fF of wiring on
+   each base net. With that capacitance in the schematic the base drive fell
+   1.3 dB. Cc was raised from 20 um to 28 um and Rt from 75 to 95 ohm, which
+   keeps the port conductance at 0.81/50 ohm and won back 0.59 dB at typ
+   and 0.53 dB at slow_hot. The base drive has no optimum inside this range,
+   because the port is capacitive, so Rt was held by the port conductance.
+   The responsivity at slow_hot fell from 6.3 to 5.4 kV/W, which leaves 1.34
+   times the 4 kV/W limit against the 1.5 times that the budget planned.
+
+1.7 Hold pole on the second op-amp's loop
+   With Ch of 27 um the hold pole was 29.1 MHz at fast_cold, only 1.06
+   times the 27.5 MHz loop crossover of the second op-amp, and 1.11 times
+   at slow_cold. The two poles then settle as one slow pair. Ch was cut to
+   14 um, which puts the hold pole at 54 to 78 MHz over the corners and at
+   least 2.6 times the loop crossover (``make load-trade``, bench
+   ``load_op``).
+
 2 Instrumentation amplifier
 ===========================
 
@@ -214,3 +240,174 @@ labsqd design notes
    12.72 kV/W after the staircase with the step held 150 ns. The settling has
    a slow part of about 2%, so the short windows read low. The drift figure
    divides by the smaller of these, which makes it pessimistic.
+
+7 Compressing load
+==================
+
+7.1 The first load did not compress
+   At the collector level of -15 dBm the 10 um by 1 um PMOS carried 0.15%
+   of the load current at slow_cold, 0.95% at typ and 5.8% at fast_cold, so
+   the slopes up to -15 dBm were those of a plain square law. Its
+   conductance ratio g (PMOS conductance at the quiescent point over 1/RL)
+   was 0.05 at fast_hot. At a fixed drop g scales with W/L, and drift over
+   mismatch at fast_hot bounds it to 0.1. At the top of the range the
+   inversion level is set by the drop less the threshold, not by W/L, so the
+   PMOS is in moderate inversion there at any width.
+
+7.2 Three attempts at the drift bound
+   Three sizes were tried, each with g close to 0.1 at fast_hot, on the
+   revised core of section 1 (RB 293 ohm, Cc 28 um, Rt 95 ohm, Ch 14 um,
+   30 fF of planned base wiring). A0 is the first PMOS on the same core. g
+   was taken from the operating point (bench ``load_op``). The PMOS share
+   and the local slope at COLD came from carrier steps of -16, -15, -11
+   and -10 dBm (bench ``load_step``, each step settled to 0.21 mV or better
+   over its last 5 ns). The drift is an estimate: the worst zero-input
+   spread over -20, 27 and 85 C of 20 samples at fast_hot (bench
+   ``load_zero``, no carrier), divided by the nominal responsivity at 85 C
+   (6.71 kV/W, bench ``drift``). The table gives g at each corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt
+        - PMOS W/L
+        - typ
+        - slow_hot
+        - slow_cold
+        - fast_cold
+        - fast_hot
+      * - A0
+        - 10 um / 1 um
+        - 0.0027
+        - 0.0031
+        - 0.00005
+        - 0.0040
+        - 0.051
+      * - A1
+        - 20 um / 1 um
+        - 0.0053
+        - 0.0063
+        - 0.00010
+        - 0.0080
+        - 0.097
+      * - A2
+        - 12.5 um / 0.5 um
+        - 0.0049
+        - 0.0061
+        - 0.00009
+        - 0.0070
+        - 0.097
+      * - A3
+        - 36 um / 2 um
+        - 0.0057
+        - 0.0065
+        - 0.00011
+        - 0.0090
+        - 0.099
+
+   The next table gives the PMOS share of the load current and the local
+   slope of COLD in dB/dB, at -15 and -10 dBm.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - A1 at -15
+        - A2 at -15
+        - A3 at -15
+        - A1 at -10
+        - A2 at -10
+        - A3 at -10
+      * - typ
+        - 0.99%, 1.032
+        - 0.92%, 1.036
+        - 1.03%, 1.026
+        - 15.9%, 0.824
+        - 16.6%, 0.795
+        - 15.5%, 0.839
+      * - slow_hot
+        - 0.39%, 1.033
+        - 0.38%, 1.034
+        - 0.40%, 1.030
+        - 4.3%, 0.977
+        - 4.4%, 0.971
+        - 4.2%, 0.980
+      * - slow_cold
+        - 0.07%, 1.076
+        - 0.06%, 1.078
+        - 0.08%, 1.074
+        - 16.0%, 0.760
+        - 16.5%, 0.731
+        - 15.5%, 0.775
+      * - fast_cold
+        - 5.27%, 0.928
+        - 5.13%, 0.922
+        - 5.34%, 0.927
+        - 33.9%, 0.771
+        - 35.2%, 0.735
+        - 33.2%, 0.789
+      * - fast_hot
+        - 5.26%, 0.983
+        - 5.38%, 0.977
+        - 5.25%, 0.984
+        - 18.1%, 0.903
+        - 19.0%, 0.880
+        - 17.6%, 0.914
+
+   The last table gives the headroom, the drift estimate and the pole
+   spacing of each attempt. The hold pole is closest to the loop crossover
+   of the second op-amp at fast_cold.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - A0
+        - A1
+        - A2
+        - A3
+      * - COLD at -10 dBm, fast_cold (V)
+        - 0.404
+        - 0.473
+        - 0.483
+        - 0.469
+      * - worst zero-input spread of 20 samples, fast_hot (mV)
+        - 2.61
+        - 3.38
+        - 3.56
+        - 3.30
+      * - worst drift of 20 samples, fast_hot, estimate (uW)
+        - 0.39
+        - 0.50
+        - 0.53
+        - 0.49
+      * - hold pole over loop crossover, fast_cold (MHz)
+        - 70.8 / 27.5
+        - 68.9 / 27.5
+        - 71.6 / 27.5
+        - 60.3 / 27.5
+
+   A2 was kept. It compresses most above -15 dBm at every corner, holds COLD
+   highest at -10 dBm at fast_cold and has the highest hold pole. Its cost
+   is the largest drift estimate of the three, 0.53 uW against 1 uW. The
+   carrier runs of this section drove the plain carrier at 12 points a
+   cycle, about 2.3% above 61.5 GHz. The pre-warped fixture gives 0.735 at
+   -10 dBm at fast_cold for A2 and COLD 0.475 V there.
+
+7.3 The cold stretch window is out of reach of a fixed-drop load
+   At 1.08 V the collector reaches the 0.60 V floor of the input pair near
+   -12.3 dBm at fast_cold and -11.5 dBm at slow_cold, so OUT falls to its
+   lower rail before -10 dBm and the least slope from -28 to -10 dBm is
+   unmet there. To hold COLD at 0.60 V at -10 dBm at fast_cold the drop is
+   limited to 0.48 V. RL then carries 122 uA of the 239 uA rectified total,
+   and the PMOS must carry about 117 uA. The kept PMOS carries 27 uA at that
+   drop (DC sweep), so about 4.3 times its W/L would be needed, which puts
+   g near 0.42 at fast_hot. Extrapolated from the measured spreads (2.6 mV
+   at g of 0.05, 3.56 mV at 0.097), the worst drift of 20 samples would be
+   near 1.5 uW against the 1 uW limit. A quiescent drop that tracks the
+   PMOS threshold would hold g near 0.1 at every corner, but OUT would
+   still sit near 0.14 V at -10 dBm at fast_cold, with no room for the
+   75 mV 3-sigma offset, so the gain would also have to fall, which the
+   responsivity at slow_hot (1.34 times its limit) cannot afford. That
+   architecture was not built. The stretch row stays listed in
+   ``signoff/pending`` with its best figures.

@@ -9,16 +9,34 @@ import sys
 import numpy as np
 
 from . import MeasureError, health, loop, noise, rawfile, settling, transfer
-from .staircase import SETTLE_WINDOW, mean_over, powered, steps, zero_reference
+from .staircase import SETTLE_WINDOW, mean_over, plateaus, powered, settled_steps, steps, zero_reference
 
 RECOVERY_SHARE = 0.1    # of the -30 dBm change, for the overload recovery
 
 
-def _sweep(plot):
-    time = plot.scale
-    record = steps(time, plot["dbm"], plot["out"])
-    first = record[0]
-    health.check_window(plot, first.end - SETTLE_WINDOW, first.end)
+def _alive(plot):
+    """Refuses a dead record before any step is read."""
+    runs = plateaus(plot.scale, plot["dbm"])
+    if runs[0][0] is not None:
+        raise MeasureError("the record does not open with zero input")
+    start, end = runs[0][1], runs[0][2]
+    health.check_window(plot, end - min(SETTLE_WINDOW, 0.5 * (end - start)), end)
+
+
+def sweep(plot):
+    """Settled output change at each RF step, read by the record's fitted tail."""
+    _alive(plot)
+    record, tail = settled_steps(plot.scale, plot["dbm"], plot["out"])
+    zero = zero_reference(record)
+    change = transfer.output_change(powered(record), zero)
+    transfer.check_direction(change)
+    return record, zero, change, tail
+
+
+def _plain_sweep(plot):
+    """Output change at each step, as the mean over the step's end."""
+    _alive(plot)
+    record = steps(plot.scale, plot["dbm"], plot["out"])
     zero = zero_reference(record)
     change = transfer.output_change(powered(record), zero)
     transfer.check_direction(change)
@@ -28,33 +46,54 @@ def _sweep(plot):
 # ---------------------------------------------------------------- function
 def function(folder):
     release = rawfile.read_one(os.path.join(folder, "function_release.raw"))
-    settled = release.scale[-1] - SETTLE_WINDOW
-    health.check_window(release, settled, release.scale[-1])
-    released = mean_over(release.scale, release["out"], settled, release.scale[-1])
+    time = release.scale
+    supply = float(np.max(release["vdd"]))
+    released_at = settling.first_crossing(time, -release["pd"], -0.5 * supply, rising=True)
+    again = np.nonzero((time > released_at) & (release["pd"] > 0.5 * supply))[0]
+    if not again.size:
+        raise MeasureError("the release record does not return to power-down")
+    held_to = float(time[again[0] - 1])
+    health.check_window(release, held_to - SETTLE_WINDOW, held_to)
+    released = mean_over(time, release["out"], held_to - SETTLE_WINDOW, held_to)
 
     plot = rawfile.read_one(os.path.join(folder, "function.raw"))
-    time = plot.scale
-    record, zero, change = _sweep(plot)
+    record, zero, change, tail = sweep(plot)
     first = record[0]
     figures = {
         "resp_v_per_w": transfer.responsivity(change),
-        "p_mw": mean_over(time, plot["vdd"] * plot["idd"], first.end - SETTLE_WINDOW, first.end) * 1e3,
+        "p_mw": mean_over(plot.scale, plot["vdd"] * plot["idd"], first.end - SETTLE_WINDOW, first.end) * 1e3,
         "out_zero_v": zero,
-        "release_error_mv": (released - zero) * 1e3,
+        "release_error_uv": abs(released - zero) * 1e6,
+        "tail_ns": tail.slow_ns,
     }
+
+    # power-down again at the end of the release record
+    if time[-1] - time[again[0]] >= SETTLE_WINDOW:
+        pulled = mean_over(time, release["out"], time[-1] - SETTLE_WINDOW, time[-1])
+        figures["out_pd_v"] = pulled
+        figures["vdd_minus_out_pd_mv"] = (float(release["vdd"][-1]) - pulled) * 1e3
+    return figures
+
+
+# ---------------------------------------------------------------- overload
+def overload(folder):
+    plot = rawfile.read_one(os.path.join(folder, "overload.raw"))
+    time = plot.scale
+    record, zero, change = _plain_sweep(plot)
+    figures = {}
     if -15.0 in change:
         figures["out_m15_v"] = zero - change[-15.0]
     if 0.0 in change:
         # OUT at the end of the 0 dBm burst; a phase reversal would lift it toward zero input
         figures["out_0dbm_v"] = zero - change[0.0]
 
-    # overload recovery, up to power-down
     rf = powered(record)
     if len(record) <= 1 + len(rf) or record[1 + len(rf)].dbm is not None:
         raise MeasureError("the record has no return to zero input after the RF steps")
     after = record[1 + len(rf)]
-    high = np.nonzero((time >= after.start) & (plot["pd"] > 0.5 * plot["vdd"]))[0]
-    end = float(time[high[0] - 1]) if high.size else after.end
+    end = after.end
+    if -30.0 not in change:
+        raise MeasureError("the record has no -30 dBm step")
     band = RECOVERY_SHARE * change[-30.0]
     away = np.nonzero((time >= after.start) & (time <= end) & (np.abs(plot["out"] - zero) > band))[0]
     if not away.size:
@@ -64,19 +103,13 @@ def function(folder):
     else:
         figures["recovery_ns"] = (float(time[away[-1] + 1]) - after.start) * 1e9
     figures["recovery_mv"] = (mean_over(time, plot["out"], end - SETTLE_WINDOW, end) - zero) * 1e3
-
-    # power-down at the end
-    if high.size and time[-1] - end >= SETTLE_WINDOW:
-        pulled = mean_over(time, plot["out"], time[-1] - SETTLE_WINDOW, time[-1])
-        figures["out_pd_v"] = pulled
-        figures["vdd_minus_out_pd_mv"] = (float(plot["vdd"][-1]) - pulled) * 1e3
     return figures
 
 
 # ---------------------------------------------------------------- transfer
 def _transfer(folder, name, binding, wide, with_responsivity):
     plot = rawfile.read_one(os.path.join(folder, f"{name}.raw"))
-    _, _, change = _sweep(plot)
+    _, _, change, tail = sweep(plot)
     figures = {}
     if with_responsivity:
         figures["resp_v_per_w"] = transfer.responsivity(change)
@@ -92,6 +125,7 @@ def _transfer(folder, name, binding, wide, with_responsivity):
         figures[f"step_min{suffix}_uv"] = result["step_min_uv"]
         figures[f"slope_min{suffix}"] = result["slope_min"]
         figures[f"slope_max{suffix}"] = result["slope_max"]
+    figures["tail_ns"] = tail.slow_ns
     return figures
 
 
@@ -106,7 +140,7 @@ def transfer_high(folder):
 # ---------------------------------------------------------------- noise
 def noise_bench(folder):
     plot = rawfile.read_one(os.path.join(folder, "noise_tran.raw"))
-    _, _, change = _sweep(plot)
+    _, _, change, _ = sweep(plot)
     resp = transfer.responsivity(change)
     spectrum = rawfile.read_one(os.path.join(folder, "noise.raw"))
     frequency = spectrum.scale
@@ -123,16 +157,16 @@ def noise_bench(folder):
 def drift(folder):
     zeros = {}
     responsivities = {}
+    tails = {}
     for name in ("cold", "room", "hot"):
         plot = rawfile.read_one(os.path.join(folder, f"drift_{name}.raw"))
-        record = steps(plot.scale, plot["dbm"], plot["out"])
-        first = record[0]
-        health.check_window(plot, first.end - SETTLE_WINDOW, first.end)
-        zeros[name] = zero_reference(record)
-        if name != "room":
-            change = transfer.output_change(powered(record), zeros[name])
-            transfer.check_direction(change)
-            responsivities[name] = transfer.responsivity(change)
+        if name == "room":
+            _alive(plot)
+            zeros[name] = zero_reference(steps(plot.scale, plot["dbm"], plot["out"]))
+            continue
+        _, zeros[name], change, tail = sweep(plot)
+        responsivities[name] = transfer.responsivity(change)
+        tails[name] = tail.slow_ns
     spread = max(zeros.values()) - min(zeros.values())
     weakest = transfer.least(responsivities.values())
     return {
@@ -141,6 +175,8 @@ def drift(folder):
         "out_hot_v": zeros["hot"],
         "resp_cold_v_per_w": responsivities["cold"],
         "resp_hot_v_per_w": responsivities["hot"],
+        "tail_cold_ns": tails["cold"],
+        "tail_hot_ns": tails["hot"],
         "drift_uw": spread / weakest * 1e6,
     }
 
@@ -198,7 +234,7 @@ def startup(folder):
 def window(folder):
     plot = rawfile.read_one(os.path.join(folder, "window.raw"))
     time = plot.scale
-    record, zero, change = _sweep(plot)
+    record, zero, change = _plain_sweep(plot)
     first, top = record[0], powered(record)[-1]
     if top.dbm != -15.0:
         raise MeasureError("the window record does not end at -15 dBm")
@@ -243,6 +279,9 @@ def rail(folder):
 
 # ---------------------------------------------------------------- port
 def port(folder):
+    operating = rawfile.read_one(os.path.join(folder, "port_op.raw"))
+    health.check_supply(float(np.real(operating["idd"][0])))
+    health.check_drop(float(np.real(operating["drop"][0])))
     plot = rawfile.read_one(os.path.join(folder, "port.raw"))
     voltage = complex(plot["port"][0])
     base = complex(plot["base"][0])
@@ -256,8 +295,48 @@ def port(folder):
     }
 
 
+# ---------------------------------------------------------------- chain
+def _slopes(change, low, high):
+    levels = [level for level in sorted(change) if low - 1e-6 <= level <= high + 1e-6]
+    transfer.window(change, low, high)
+    decibels = 10.0 * np.log10([change[level] for level in levels])
+    return np.diff(decibels)
+
+
+def chain(folder):
+    figures = {}
+    deviations = []
+    errors = []
+    for name, binding, wide in (("low", (-40.0, -28.0), (-45.0, -28.0)), ("high", (-28.0, -15.0), (-28.0, -10.0))):
+        _, _, change, tail = sweep(rawfile.read_one(os.path.join(folder, f"chain_{name}.raw")))
+        _, _, settled = _plain_sweep(rawfile.read_one(os.path.join(folder, f"chain_{name}_settled.raw")))
+        figures[f"{name}_tail_ns"] = tail.slow_ns
+        for suffix, (low, high) in (("", binding), ("_wide", wide)):
+            try:
+                read = _slopes(change, low, high)
+                truth = _slopes(settled, low, high)
+            except MeasureError as error:
+                if suffix == "":
+                    raise
+                print(f"measure chain: no stretch figure: {error}", file=sys.stderr)
+                continue
+            figures[f"{name}_slope_min{suffix}"] = float(np.min(read))
+            figures[f"{name}_slope_max{suffix}"] = float(np.max(read))
+            figures[f"{name}_settled_slope_min{suffix}"] = float(np.min(truth))
+            figures[f"{name}_settled_slope_max{suffix}"] = float(np.max(truth))
+            figures[f"{name}_slope_error{suffix}"] = float(np.max(np.abs(read - truth)))
+            if suffix == "":
+                deviations.append(float(np.max(np.abs(read - 1.0))))
+                errors.append(figures[f"{name}_slope_error"])
+    figures["slope_deviation"] = max(deviations)
+    figures["slope_error"] = max(errors)
+    return figures
+
+
 BENCHES = {
     "function": function,
+    "overload": overload,
+    "chain": chain,
     "transfer_low": transfer_low,
     "transfer_high": transfer_high,
     "noise": noise_bench,

@@ -8,15 +8,7 @@ import math
 import os
 import sys
 
-from . import MeasureError, rawfile, transfer
-from .staircase import powered, steps, zero_reference
-
-
-def sweep(path):
-    plot = rawfile.read_one(path)
-    record = steps(plot.scale, plot["dbm"], plot["out"])
-    zero = zero_reference(record)
-    return zero, transfer.output_change(powered(record), zero)
+from . import MeasureError, benches, rawfile
 
 
 def main(arguments):
@@ -37,11 +29,12 @@ def main(arguments):
             print(f"plot: no typical-corner record of {name} under {runs}", file=sys.stderr)
             return 1
         try:
-            zero, change = sweep(paths[0])
+            _, zero, change, _ = benches.sweep(rawfile.read_one(paths[0]))
         except MeasureError as error:
             print(f"plot: {error}", file=sys.stderr)
             return 1
-        levels = sorted(level for level in change if level >= (-45 if name == "transfer_low" else -28))
+        levels = sorted(level for level in change
+                        if level >= (-45 if name == "transfer_low" else -28) and math.isfinite(change[level]))
         absolute.plot(levels, [zero - change[level] for level in levels], "o-", markersize=3, label=name)
         decibel.plot(levels, [10 * math.log10(max(change[level], 1e-12)) for level in levels],
                      "o-", markersize=3, label=name)

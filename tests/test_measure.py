@@ -3,6 +3,7 @@
 # Known-answer tests of the detector measurements
 # -----------------------------------------------------------------------------
 
+import itertools
 import math
 import os
 import subprocess
@@ -12,16 +13,36 @@ import numpy as np
 import pytest
 
 from cases import synthetic
-from measure import MeasureError, benches, loop, rawfile, settling, transfer
+from measure import MeasureError, benches, loop, rawfile, settling, staircase, transfer
 
 LOW_LEVELS  = list(range(-47, -27))
 HIGH_LEVELS = list(range(-30, -9))
-LOW_HOLD    = {-30: 150e-9}
+LOW_STEP    = 25e-9
+HIGH_STEP   = 30e-9
 ROOT        = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+# Settling of OUT through the real amplifier: a real pole and a damped pair,
+# as the chain check reads them at typ and at slow_hot
+SETTLING_TYP      = (12.8e-9, (6.9e-9, 55e6))
+SETTLING_SLOW_HOT = (19.2e-9, (6.8e-9, 45e6))
+TWO_POLES         = (13e-9, 7.7e-9)
 
-def write_sweep(folder, name, law, levels, hold=None, **options):
-    corners = synthetic.staircase(levels, hold=hold)
+
+def write_sweep(folder, name, law, levels, step_s, **options):
+    corners = synthetic.staircase(levels, step_s=step_s)
+    synthetic.write_raw(folder / f"{name}.raw", [("Transient Analysis", synthetic.record(law, corners, **options))])
+
+
+def write_low(folder, law, **options):
+    write_sweep(folder, "transfer_low", law, LOW_LEVELS, LOW_STEP, **options)
+
+
+def write_high(folder, law, **options):
+    write_sweep(folder, "transfer_high", law, HIGH_LEVELS, HIGH_STEP, **options)
+
+
+def write_single(folder, name, law, hold_s=44e-9, **options):
+    corners = [(0.0, -200.0), (5e-9, -200.0), (6e-9, -30.0), (6e-9 + hold_s, -30.0)]
     synthetic.write_raw(folder / f"{name}.raw", [("Transient Analysis", synthetic.record(law, corners, **options))])
 
 
@@ -61,26 +82,72 @@ def test_missing_signal_fails(tmp_path):
         rawfile.read_one(tmp_path / "a.raw")["colr"]
 
 
+# ---------------------------------------------------------------- staircase reading
+def test_settled_level_of_a_single_step_known_answer():
+    law = synthetic.square_law(10e3)
+    corners = [(0.0, -200.0), (5e-9, -200.0), (6e-9, -30.0), (50e-9, -30.0)]
+    record = synthetic.record(law, corners, poles=SETTLING_SLOW_HOT)
+    result, tail = staircase.settled_steps(record["time"], record["dbm"], record["out"])
+    assert 0.89 - result[1].value == pytest.approx(10e3 * 1e-6, rel=0.006)
+    assert tail.slow_ns == pytest.approx(19.2, rel=0.05)
+    assert 0.89 - record["out"][-1] < 0.95 * 10e3 * 1e-6
+
+
+def test_tail_is_measured_in_the_record():
+    law = synthetic.square_law(10e3)
+    tails = []
+    for poles in (SETTLING_TYP, SETTLING_SLOW_HOT):
+        corners = synthetic.staircase(LOW_LEVELS, step_s=LOW_STEP)
+        record = synthetic.record(law, corners, poles=poles)
+        tails.append(staircase.settled_steps(record["time"], record["dbm"], record["out"])[1])
+    assert tails[0].slow_ns == pytest.approx(12.8, rel=0.05)
+    assert tails[1].slow_ns == pytest.approx(19.2, rel=0.05)
+    assert tails[0].ring_mhz == pytest.approx(55.0, rel=0.05)
+
+
+def test_step_too_short_for_its_tail_fails():
+    law = synthetic.square_law(10e3)
+    corners = synthetic.staircase(LOW_LEVELS, step_s=15e-9)
+    record = synthetic.record(law, corners, poles=SETTLING_TYP)
+    with pytest.raises(MeasureError, match="too short"):
+        staircase.settled_steps(record["time"], record["dbm"], record["out"])
+
+
+def test_truncated_staircase_fails(tmp_path):
+    write_low(tmp_path, synthetic.square_law(10e3), poles=SETTLING_TYP)
+    blob = (tmp_path / "transfer_low.raw").read_bytes()
+    (tmp_path / "transfer_low.raw").write_bytes(blob[:len(blob) // 2])
+    with pytest.raises(MeasureError, match="truncated"):
+        benches.transfer_low(tmp_path)
+
+
+def test_staircase_that_stops_short_fails(tmp_path):
+    write_sweep(tmp_path, "transfer_high", synthetic.square_law(10e3), HIGH_LEVELS[:-8], HIGH_STEP,
+                poles=SETTLING_TYP)
+    with pytest.raises(MeasureError, match="does not reach"):
+        benches.transfer_high(tmp_path)
+
+
 # ---------------------------------------------------------------- responsivity
 def test_responsivity_known_answer(tmp_path):
-    write_sweep(tmp_path, "transfer_low", synthetic.square_law(10e3), LOW_LEVELS, LOW_HOLD)
+    write_low(tmp_path, synthetic.square_law(10e3), poles=SETTLING_TYP)
     figures = benches.transfer_low(tmp_path)
-    assert figures["resp_v_per_w"] == pytest.approx(10e3, rel=0.002)
+    assert figures["resp_v_per_w"] == pytest.approx(10e3, rel=0.006)
 
 
 def test_factor_of_two_in_responsivity_is_seen(tmp_path):
     for name, value in (("a", 2e3), ("b", 4e3)):
         folder = tmp_path / name
         folder.mkdir()
-        write_sweep(folder, "transfer_low", synthetic.square_law(value), LOW_LEVELS, LOW_HOLD)
+        write_low(folder, synthetic.square_law(value), poles=SETTLING_TYP)
     low = benches.transfer_low(tmp_path / "a")["resp_v_per_w"]
     high = benches.transfer_low(tmp_path / "b")["resp_v_per_w"]
-    assert low == pytest.approx(2e3, rel=0.002)
+    assert low == pytest.approx(2e3, rel=0.006)
     assert high / low == pytest.approx(2.0, rel=0.002)
 
 
 def test_flipped_output_fails(tmp_path):
-    write_sweep(tmp_path, "transfer_low", synthetic.square_law(10e3), LOW_LEVELS, LOW_HOLD, rising=True)
+    write_low(tmp_path, synthetic.square_law(10e3), poles=SETTLING_TYP, rising=True)
     with pytest.raises(MeasureError, match="wrong way"):
         benches.transfer_low(tmp_path)
 
@@ -92,7 +159,7 @@ def test_flipped_slope_inside_range_fails(tmp_path):
         scale = 0.7 if 10 ** ((-33 - 30) / 10) * 0.99 < power < 10 ** ((-33 - 30) / 10) * 1.01 else 1.0
         return base(power) * scale
 
-    write_sweep(tmp_path, "transfer_low", dipped, LOW_LEVELS, LOW_HOLD)
+    write_low(tmp_path, dipped)
     figures = benches.transfer_low(tmp_path)
     assert figures["step_min_uv"] < 0.0
     assert figures["slope_min"] < 0.0
@@ -101,7 +168,7 @@ def test_flipped_slope_inside_range_fails(tmp_path):
 # ---------------------------------------------------------------- slopes
 def test_square_law_with_log_knee_gives_known_slopes(tmp_path):
     law = synthetic.log_knee(10e3, knee_dbm=-22.0)
-    write_sweep(tmp_path, "transfer_high", law, HIGH_LEVELS)
+    write_high(tmp_path, law)
     figures = benches.transfer_high(tmp_path)
     binding = synthetic.expected_slopes(law, list(range(-28, -14)))
     wide = synthetic.expected_slopes(law, list(range(-28, -9)))
@@ -113,68 +180,144 @@ def test_square_law_with_log_knee_gives_known_slopes(tmp_path):
 
 
 @pytest.mark.parametrize("half", ["low", "high"])
-def test_staircase_with_lag_gives_true_slopes(tmp_path, half):
+@pytest.mark.parametrize("poles", [SETTLING_TYP, SETTLING_SLOW_HOT, TWO_POLES], ids=["typ", "slow_hot", "two_poles"])
+def test_staircase_through_the_measured_settling_gives_true_slopes(tmp_path, half, poles):
     law = synthetic.log_knee(10e3, knee_dbm=-18.0)
-    levels, hold, span = (LOW_LEVELS, LOW_HOLD, range(-45, -27)) if half == "low" else (HIGH_LEVELS, None, range(-28, -9))
-    write_sweep(tmp_path, f"transfer_{half}", law, levels, hold, lag_s=10e-9)
+    (write_low if half == "low" else write_high)(tmp_path, law, poles=poles)
     figures = getattr(benches, f"transfer_{half}")(tmp_path)
+    span = range(-45, -27) if half == "low" else range(-28, -9)
     truth = synthetic.expected_slopes(law, list(span))
-    assert figures["slope_min_wide"] == pytest.approx(truth.min(), abs=0.05)
-    assert figures["slope_max_wide"] == pytest.approx(truth.max(), abs=0.05)
+    assert figures["slope_min_wide"] == pytest.approx(truth.min(), abs=0.01)
+    assert figures["slope_max_wide"] == pytest.approx(truth.max(), abs=0.01)
+    assert figures["tail_ns"] == pytest.approx(poles[0] * 1e9, rel=0.1)
+
+
+# ---------------------------------------------------------------- chain
+def write_chain(folder, law, poles, settled_law=None):
+    for name, levels, step in (("low", LOW_LEVELS, LOW_STEP), ("high", HIGH_LEVELS, HIGH_STEP)):
+        write_sweep(folder, f"chain_{name}", law, levels, step, poles=poles)
+        write_sweep(folder, f"chain_{name}_settled", settled_law or law, levels, 200e-9, poles=poles)
+
+
+def test_chain_reads_a_square_law_as_unit_slopes(tmp_path):
+    write_chain(tmp_path, synthetic.square_law(10e3), SETTLING_SLOW_HOT)
+    figures = benches.chain(tmp_path)
+    assert figures["slope_deviation"] < 0.01
+    assert figures["slope_error"] < 0.01
+    assert figures["low_tail_ns"] == pytest.approx(19.2, rel=0.05)
+
+
+def test_chain_sees_a_bent_law(tmp_path):
+    write_chain(tmp_path, synthetic.log_knee(10e3, knee_dbm=-20.0), SETTLING_TYP)
+    figures = benches.chain(tmp_path)
+    assert figures["slope_deviation"] > 0.1
+    assert figures["slope_error"] < 0.01
+
+
+def test_chain_sees_a_reading_that_departs_from_the_settled_one(tmp_path):
+    write_chain(tmp_path, synthetic.square_law(10e3), SETTLING_TYP, settled_law=synthetic.log_knee(10e3, knee_dbm=-20.0))
+    assert benches.chain(tmp_path)["slope_error"] > 0.1
 
 
 # ---------------------------------------------------------------- function
-def write_function(folder, release_out=0.89, overload_tail=0.0):
+def write_function(folder, release_out=0.89, supply=380e-6):
     law = synthetic.square_law(10e3)
-    corners = [(0, -200), (5e-9, -200), (6e-9, -30), (85e-9, -30), (86e-9, -15), (145e-9, -15),
-               (146e-9, 0), (185e-9, 0), (186e-9, -200), (325e-9, -200)]
-    record = synthetic.record(law, corners, lag_s=8e-9)
-    time = record["time"]
-    record["pd"] = np.where(time > 285e-9, 1.2, 0.0)
-    record["out"] = np.where(time > 285e-9, 1.2, record["out"] - overload_tail * (time > 186e-9))
-    synthetic.write_raw(folder / "function.raw", [("Transient", record)])
-    release = synthetic.record(law, [(0, -200), (3e-6, -200)], zero_out=release_out, grid_s=5e-9)
-    release["pd"] = np.where(release["time"] < 10e-9, 1.2, 0.0)
+    write_single(folder, "function", law, poles=SETTLING_TYP, supply=supply)
+    release = synthetic.record(law, [(0, -200), (3.1e-6, -200)], zero_out=release_out, grid_s=5e-9, supply=supply)
+    time = release["time"]
+    release["pd"] = np.where((time < 10e-9) | (time > 3.0e-6), 1.2, 0.0)
+    release["out"] = np.where(time > 3.0e-6, 1.2, release["out"])
     synthetic.write_raw(folder / "function_release.raw", [("Transient", release)])
 
 
 def test_function_figures(tmp_path):
-    write_function(tmp_path, release_out=0.8902)
+    write_function(tmp_path, release_out=0.89002)
     figures = benches.function(tmp_path)
-    assert figures["resp_v_per_w"] == pytest.approx(10e3, rel=0.002)
+    assert figures["resp_v_per_w"] == pytest.approx(10e3, rel=0.006)
     assert figures["out_zero_v"] == pytest.approx(0.89)
-    assert figures["release_error_mv"] == pytest.approx(0.2, abs=1e-6)
-    assert figures["out_m15_v"] == pytest.approx(0.89 - 10e3 * 10 ** -4.5, abs=1e-3)
+    assert figures["p_mw"] == pytest.approx(1.2 * 380e-3)
+    assert figures["release_error_uv"] == pytest.approx(20.0, abs=0.01)
     assert figures["vdd_minus_out_pd_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset", [-50e-6, 50e-6])
+def test_release_error_is_a_magnitude(tmp_path, offset):
+    write_function(tmp_path, release_out=0.89 + offset)
+    assert benches.function(tmp_path)["release_error_uv"] == pytest.approx(50.0, abs=0.01)
+
+
+def test_dead_release_fails(tmp_path):
+    write_function(tmp_path)
+    release = rawfile.read_one(tmp_path / "function_release.raw")
+    vectors = {name: release[name] for name in release.variables}
+    vectors["idd"] = np.full_like(release.scale, 5e-6)
+    synthetic.write_raw(tmp_path / "function_release.raw", [("Transient", vectors)])
+    with pytest.raises(MeasureError, match="dead bias"):
+        benches.function(tmp_path)
+
+
+# ---------------------------------------------------------------- overload
+def write_overload(folder, overload_tail=0.0):
+    law = synthetic.square_law(10e3)
+    corners = [(0, -200), (5e-9, -200), (6e-9, -30), (85e-9, -30), (86e-9, -15), (145e-9, -15),
+               (146e-9, 0), (185e-9, 0), (186e-9, -200), (325e-9, -200)]
+    record = synthetic.record(law, corners, poles=(8e-9,))
+    record["out"] = record["out"] - overload_tail * (record["time"] > 186e-9)
+    synthetic.write_raw(folder / "overload.raw", [("Transient", record)])
+
+
+def test_overload_figures(tmp_path):
+    write_overload(tmp_path)
+    figures = benches.overload(tmp_path)
+    assert figures["out_m15_v"] == pytest.approx(0.89 - 10e3 * 10 ** -4.5, abs=1e-3)
+    assert figures["out_0dbm_v"] == pytest.approx(0.89 - 10.0 * (1.0 - math.exp(-37.0 / 8.0)), abs=0.02)
     assert figures["recovery_ns"] == pytest.approx(8 * math.log(10.0 / 1e-3), abs=2.0)
 
 
-def test_function_recovery_that_never_returns(tmp_path):
-    write_function(tmp_path, overload_tail=0.05)
-    figures = benches.function(tmp_path)
-    assert figures["recovery_ns"] == pytest.approx(285 - 186, abs=0.5)
+def test_overload_recovery_that_never_returns(tmp_path):
+    write_overload(tmp_path, overload_tail=0.05)
+    figures = benches.overload(tmp_path)
+    assert figures["recovery_ns"] == pytest.approx(325 - 186, abs=0.5)
     assert figures["recovery_mv"] == pytest.approx(-50.0, rel=0.01)
 
 
 # ---------------------------------------------------------------- dead circuit
 def test_dead_detector_fails(tmp_path):
-    write_sweep(tmp_path, "transfer_low", synthetic.square_law(10e3), LOW_LEVELS, LOW_HOLD, drop=0.01)
+    write_low(tmp_path, synthetic.square_law(10e3), drop=0.01)
     with pytest.raises(MeasureError, match="dead detector"):
         benches.transfer_low(tmp_path)
 
 
 def test_dead_bias_fails(tmp_path):
-    write_sweep(tmp_path, "transfer_low", synthetic.square_law(10e3), LOW_LEVELS, LOW_HOLD, supply=5e-6)
+    write_low(tmp_path, synthetic.square_law(10e3), supply=5e-6)
     with pytest.raises(MeasureError, match="dead bias"):
         benches.transfer_low(tmp_path)
 
 
 def test_dead_record_prints_no_figure(tmp_path):
-    write_sweep(tmp_path, "transfer_low", synthetic.square_law(10e3), LOW_LEVELS, LOW_HOLD, drop=0.0)
+    write_low(tmp_path, synthetic.square_law(10e3), drop=0.0)
     run = subprocess.run([sys.executable, "-m", "measure", "transfer_low", str(tmp_path)],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1
     assert "=" not in run.stdout
+
+
+@pytest.mark.parametrize("bench", ["drift", "noise", "chain"])
+def test_dead_records_of_other_benches_fail(tmp_path, bench):
+    law = synthetic.square_law(10e3)
+    if bench == "drift":
+        for name in ("cold", "room", "hot"):
+            write_single(tmp_path, f"drift_{name}", law, supply=5e-6)
+    elif bench == "noise":
+        write_single(tmp_path, "noise_tran", law, supply=5e-6)
+        frequency = np.logspace(3, 7, 41)
+        synthetic.write_raw(tmp_path / "noise.raw", [("Noise Spectral Density", {
+            "frequency": frequency, "onoise_spectrum": np.full_like(frequency, 1e-6)})])
+    else:
+        for name, levels, step in (("low", LOW_LEVELS, LOW_STEP), ("high", HIGH_LEVELS, HIGH_STEP)):
+            write_sweep(tmp_path, f"chain_{name}", law, levels, step, drop=0.01)
+    with pytest.raises(MeasureError, match="dead"):
+        getattr(benches, "noise_bench" if bench == "noise" else bench)(tmp_path)
 
 
 def test_missing_raw_file_fails(tmp_path):
@@ -190,20 +333,31 @@ def test_least_is_order_free(pair):
     assert transfer.least(pair) == 3.0
 
 
+def write_drift(folder, responsivities, zeros):
+    for name, zero in zip(("cold", "room", "hot"), zeros):
+        if name == "room":
+            record = synthetic.record(synthetic.square_law(1.0), [(0, -200), (20e-9, -200)], zero_out=zero)
+            synthetic.write_raw(folder / "drift_room.raw", [("Transient", record)])
+        else:
+            law = synthetic.square_law(responsivities[0 if name == "cold" else 1])
+            write_single(folder, f"drift_{name}", law, zero_out=zero, poles=SETTLING_TYP)
+
+
 def test_drift_takes_the_weaker_end_in_either_order(tmp_path):
     answers = []
     for order in ((8e3, 5e3), (5e3, 8e3)):
         folder = tmp_path / f"{order[0]:.0f}"
         folder.mkdir()
-        for name, resp, zero in (("cold", order[0], 0.890), ("room", None, 0.8905), ("hot", order[1], 0.8903)):
-            levels = [] if resp is None else [-30]
-            corners = synthetic.staircase(levels, hold={-30: 150e-9}) if levels else [(0, -200), (20e-9, -200)]
-            law = synthetic.square_law(resp or 1.0)
-            synthetic.write_raw(folder / f"drift_{name}.raw",
-                                [("Transient", synthetic.record(law, corners, zero_out=zero))])
+        write_drift(folder, order, (0.890, 0.8905, 0.8903))
         answers.append(benches.drift(folder)["drift_uw"])
-    assert answers[0] == pytest.approx(answers[1])
+    assert answers[0] == pytest.approx(answers[1], rel=0.01)
     assert answers[0] == pytest.approx(0.5e-3 / 5e3 * 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("zeros", list(itertools.permutations((0.8900, 0.8903, 0.8905))))
+def test_drift_spread_is_max_minus_min_in_any_order(tmp_path, zeros):
+    write_drift(tmp_path, (5e3, 5e3), zeros)
+    assert benches.drift(tmp_path)["drift_uw"] == pytest.approx(0.5e-3 / 5e3 * 1e6, rel=0.01)
 
 
 def test_phase_margin_in_either_order(tmp_path):
@@ -234,7 +388,7 @@ def test_loop_with_wrong_sign_fails():
 
 # ---------------------------------------------------------------- noise
 def test_nep_known_answer(tmp_path):
-    write_sweep(tmp_path, "noise_tran", synthetic.square_law(10e3), [-32, -31, -30], {-30: 150e-9})
+    write_single(tmp_path, "noise_tran", synthetic.square_law(10e3), poles=SETTLING_TYP)
     frequency = np.logspace(3, 7, 41)
     density = 1e-6 * np.sqrt(1 + 1e5 / frequency)
     synthetic.write_raw(tmp_path / "noise.raw", [("Noise Spectral Density", {"frequency": frequency,
@@ -245,18 +399,18 @@ def test_nep_known_answer(tmp_path):
 
 
 # ---------------------------------------------------------------- startup
-def write_startup(folder, dead):
+def write_startup(folder, dead, ramp_tau=0.5e-6, release_tau=0.3e-6):
     nominal = 380e-6
     time = np.linspace(0, 10e-6, 2001)
     vdd = np.clip(time / 1e-6, 0, 1) * 1.2
     synthetic.write_raw(folder / "startup_op.raw", [("Operating Point", {"idd": np.array([nominal])})])
     synthetic.write_raw(folder / "startup_ramp.raw", [("Transient", {
         "time": time, "vdd": vdd, "pd": np.zeros_like(time),
-        "idd": synthetic.settling_current(time, nominal, 1e-6, 0.5e-6, dead)})])
+        "idd": synthetic.settling_current(time, nominal, 1e-6, ramp_tau, dead)})])
     pd = np.where(time < 2e-6, 1.2, 0.0)
     synthetic.write_raw(folder / "startup_release.raw", [("Transient", {
         "time": time, "vdd": np.full_like(time, 1.2), "pd": pd,
-        "idd": synthetic.settling_current(time, nominal, 2e-6, 0.3e-6, dead)})])
+        "idd": synthetic.settling_current(time, nominal, 2e-6, release_tau, dead)})])
 
 
 def test_startup_time_known_answer(tmp_path):
@@ -265,6 +419,12 @@ def test_startup_time_known_answer(tmp_path):
     assert figures["t_ramp_us"] == pytest.approx(0.5 * math.log(100), abs=0.02)
     assert figures["t_release_us"] == pytest.approx(0.3 * math.log(100), abs=0.02)
     assert figures["t_us"] == figures["t_ramp_us"]
+
+
+@pytest.mark.parametrize("ramp_tau, release_tau", [(0.5e-6, 0.3e-6), (0.3e-6, 0.5e-6)])
+def test_startup_takes_the_slower_sequence_in_either_order(tmp_path, ramp_tau, release_tau):
+    write_startup(tmp_path, dead=False, ramp_tau=ramp_tau, release_tau=release_tau)
+    assert benches.startup(tmp_path)["t_us"] == pytest.approx(0.5 * math.log(100), abs=0.02)
 
 
 def test_startup_that_never_arrives_prints_full_length(tmp_path):
@@ -278,3 +438,27 @@ def test_settle_time_band_edges():
     time = np.linspace(0, 1, 11)
     current = np.array([0, 0, 0.5, 0.98, 0.995, 1.02, 1.0, 1.0, 1.0, 1.0, 1.0])
     assert settling.settle_time(time, current, 1.0, 0.1) == pytest.approx(0.6 - 0.1)
+
+
+# ---------------------------------------------------------------- port
+def write_port(folder, port, base, supply=445e-6, drop=0.22):
+    synthetic.write_raw(folder / "port_op.raw", [("Operating Point", {
+        "idd": np.array([supply]), "drop": np.array([drop])})])
+    synthetic.write_raw(folder / "port.raw", [("AC Analysis", {
+        "frequency": np.array([61.5e9]), "port": np.array([port]), "base": np.array([base])})])
+
+
+def test_port_known_answer(tmp_path):
+    # A port voltage of 0.4 of the 1 V source reflects 0.2, a return loss of 13.98 dB
+    write_port(tmp_path, 0.4 + 0j, 0.3 + 0.1j)
+    figures = benches.port(tmp_path)
+    assert figures["return_loss_db"] == pytest.approx(13.979, abs=1e-3)
+    assert figures["port_v2_share"] == pytest.approx(0.64)
+    assert figures["eta_base"] == pytest.approx(0.40)
+
+
+@pytest.mark.parametrize("dead", [{"supply": 5e-6}, {"drop": 0.01}])
+def test_port_dead_record_fails(tmp_path, dead):
+    write_port(tmp_path, 0.4 + 0j, 0.3 + 0.1j, **dead)
+    with pytest.raises(MeasureError, match="dead"):
+        benches.port(tmp_path)

@@ -7,7 +7,6 @@ import math
 
 import numpy as np
 
-SOURCE_OHM = 50.0
 ZERO_LEVEL = -200.0
 
 
@@ -73,42 +72,62 @@ def log_knee(responsivity, knee_dbm):
     def law(power):
         return volt_scale * solve(power / knee)
 
-    law.solve = solve
-    law.g = g
     return law
 
 
 # ---------------------------------------------------------------- staircase
-def staircase(levels, step_s=40e-9, hold=None, zero_s=5e-9, edge_s=1e-9):
+def staircase(levels, step_s=25e-9, zero_s=5e-9, edge_s=1e-9):
     """Envelope in dBm as PWL corners: zero input, then the levels, each step_s long."""
-    hold = hold or {}
     corners = [(0.0, ZERO_LEVEL), (zero_s, ZERO_LEVEL)]
     now = zero_s
     for level in levels:
         corners.append((now + edge_s, level))
-        now += hold.get(level, step_s)
+        now += step_s
         corners.append((now, level))
     return corners
 
 
-def record(law, corners, zero_out=0.89, lag_s=0.0, grid_s=0.1e-9, vdd=1.2, drop=0.22,
+def settle(target, grid_s, poles):
+    """Target through a chain of real poles (seconds) and damped pairs ((seconds, hertz))."""
+    out = np.asarray(target, dtype=float)
+    for pole in poles:
+        if np.isscalar(pole):
+            alpha = 1.0 - math.exp(-grid_s / pole)
+            state = out[0]
+            result = np.empty_like(out)
+            for k, value in enumerate(out):
+                state += alpha * (value - state)
+                result[k] = state
+            out = result
+        else:
+            decay, frequency = pole
+            sigma, omega = 1.0 / decay, 2.0 * math.pi * frequency
+            natural = sigma ** 2 + omega ** 2
+            position, velocity = out[0], 0.0
+            result = np.empty_like(out)
+            for k, value in enumerate(out):
+                # semi-implicit Euler on sub-steps of a tenth of the grid
+                for _ in range(10):
+                    velocity += grid_s / 10 * (natural * (value - position) - 2.0 * sigma * velocity)
+                    position += grid_s / 10 * velocity
+                result[k] = position
+            out = result
+    return out
+
+
+def record(law, corners, zero_out=0.89, poles=(), grid_s=0.1e-9, vdd=1.2, drop=0.22,
            supply=380e-6, rising=False):
-    """A transient record of a detector whose output falls by law(P) below zero_out."""
+    """A transient record of a detector whose output settles to law(P) below zero_out."""
     end = corners[-1][0]
     time = np.arange(0.0, end + grid_s / 2, grid_s)
     dbm = np.interp(time, [c[0] for c in corners], [c[1] for c in corners])
     power = np.where(dbm < -150.0, 0.0, 10.0 ** ((dbm - 30.0) / 10.0))
     change = np.array([law(p) if p > 0 else 0.0 for p in power])
     target = zero_out + change if rising else zero_out - change
-    out = target.copy()
-    if lag_s > 0.0:
-        alpha = 1.0 - math.exp(-grid_s / lag_s)
-        for k in range(1, len(out)):
-            out[k] = out[k - 1] + alpha * (target[k] - out[k - 1])
     return {
         "time": time,
         "dbm": dbm,
-        "out": out,
+        "out": settle(target, grid_s, poles),
         "vdd": np.full_like(time, vdd),
         "idd": np.full_like(time, supply),
         "colr": np.full_like(time, vdd - drop),

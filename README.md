@@ -12,25 +12,35 @@ on the coupler tap of an LO line and reports the LO level as a DC voltage
 about a reference, into the 2 pF sampling input of the next stage. The output
 falls as the input power rises.
 
-An rppd termination and a cap_cmim couple the tap onto sixteen npn13G2 units
-whose base-emitter junctions rectify the tone. The collector load is an rppd
-resistor shunted by a diode-connected sg13_lv_pmos in weak inversion. The
-resistor sets the responsivity at small signal and holds the whole binding
-range from -40 to -15 dBm on the square law. Above that range the PMOS takes
-over the rectified current and the load compresses logarithmically. At the
-cold corners OUT reaches its lower rail before the compression sets in. An identical replica with no RF sets the
-zero and tracks temperature. A beta-multiplier bias feeds both, and a
-two-op-amp instrumentation amplifier with a gain of 3 subtracts the two
-collectors.
+An rppd termination Rt shunts RFIN to VSS, and a cap_cmim Cc couples the tap
+onto the shared base net of sixteen npn13G2 units, whose base-emitter
+junctions rectify the tone. The base net is biased from the diode-connected
+mirror through a base-feed resistor RB. The collector load is an rppd
+resistor RL shunted by a diode-connected sg13_lv_pmos in weak inversion, and
+a cap_cmim Ch holds the rectified level.
+
+The resistor sets the responsivity and holds the whole binding range from
+-40 to -15 dBm on the square law. The PMOS (12.5 um by 0.5 um, conductance
+ratio g of 0.097 at fast_hot) carries at most 5.5% of the load current at
+-15 dBm and 5 to 36% at -10 dBm, so the output compresses above the binding
+range. At 1.08 V and -20 C the collector reaches the 0.60 V floor of the
+amplifier's input pair near -12 dBm, and the range ends there. An identical
+replica with no RF sets the zero and tracks temperature. A beta-multiplier
+bias feeds both, and a two-op-amp instrumentation amplifier with a gain of 3
+subtracts the two collectors.
 
 ```
- RFIN ─ Rt ─┬─ Cc ─ Qdet x16 ─ COLD ──────────────────► A2 (1 + R4/R3) ─► OUT ─ 2 pF
-            │                  ▲ RL ∥ PMOS, Ch              ▲ Vo1
-            │        RB        │                            │
- PD ─► bias ┴─ IREF ─ Qmirror x16 ─ VBB                      │
-        │            RB                                     │
-        │   dummy Rt ─ Cc ─ Qrep x16 ─ COLR ──────────► A1 (1 + R2/R1) ◄─ VREF
-        └─ NBIAS ─► A1, A2
+        Cc       BASED
+ RFIN ──┬──┤├─────┬──── Qdet x16 ─── COLD ──────────────► A2 (1 + R4/R3) ──► OUT ── 2 pF
+        Rt        RB                 RL ∥ PMOS, Ch               ▲ Vo1
+        ┴         │                                              │
+ PD ──► bias ─── IREF ── Qmirror x16 (diode), CBB                │
+         │        │                                              │
+         │        RB     BASER                                   │
+         │  ┌─┤├──┴──── Qrep x16 ─── COLR ──────────────► A1 (1 + R2/R1) ◄── VREF
+         │  Rt  Cc                   RL ∥ PMOS, Ch
+         │  ┴   (dummy port)
+         └─ NBIAS ─► A1, A2
 ```
 
 ## 2 Ports
