@@ -25,9 +25,8 @@ $(STAMP): requirements.txt
 all: transfer
 
 transfer: $(STAMP) extraction
-	$(SIM) transfer_low --corner typ
-	$(SIM) transfer_high --corner typ
-	$(PYTHON) -m measure.plot $(RUNS) doc/transfer_typ.png
+	$(SIM) transfer_low transfer_high --corner typ
+	$(PYTHON) -m measure.plot $(RUNS) doc/transfer_typ.png "make on commit $$(git rev-parse --short HEAD)"
 
 # ---------------------------------------------------------------- tests
 test: pytest signoff

@@ -47,6 +47,32 @@ base wiring, on commit 85d6400.
      - 0.495
      - 0.418
 
+On the extracted core and pair of commit ec10148 the same bench gives the
+figures below. The base drive is higher than the schematic's, because Cc
+was turned over so that its bottom plate loads the port instead of the base
+net, and the drawn base wiring came out below the 30 fF planned
+(``doc/design_notes.rst`` section 8.2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - return loss (dB)
+     - port voltage squared over matched
+     - base drive
+   * - typ
+     - 2.61
+     - 0.559
+     - 0.482
+   * - slow_hot
+     - 2.37
+     - 0.514
+     - 0.444
+   * - fast_cold
+     - 2.97
+     - 0.599
+     - 0.515
+
 The port is capacitive, so no termination value matches it without an
 inductive line. The base drive rises with both Cc and Rt over the whole range
 tried. Rt was therefore held where the port conductance stays at the

@@ -171,6 +171,69 @@ labsqd design notes
    and the slope next to it read 0.06 away from the true one. The steps were
    set to 40 ns, which keeps every slope within 0.05.
 
+5.3 Held step read as a slope artifact
+   The -30 dBm step was held 150 ns for the responsivity while its 40 ns
+   neighbours settled to about 83% of a step. OUT settles with a tail of 13 ns
+   at typ and 19 ns at slow_hot, set by the second op-amp's closed loop, so
+   an exact square law read 1.181 and 0.835 next to -30 dBm at slow_hot.
+   Every step is now equally long, 25 ns in transfer_low and 30 ns in
+   transfer_high, and each is read by fitting its end, from 12 ns after the
+   edge, with a constant plus the record's own tail, a real pole and a
+   damped pair. The tail shape is fitted on the first four steps of the same
+   record, so it is measured at every corner. Steps of 25 ns left 0.03 dB/dB
+   of error at slow_hot in the upper half, so that half uses 30 ns. The
+   responsivity comes from the same reading. The single -30 dBm windows of
+   the function, noise and drift benches hold the step 44 ns and use the same
+   code.
+
+5.4 Pre-warped carrier at 10 points a cycle
+   Trapezoidal steps shift the carrier by about (wh)^2/12. The tone is now
+   driven at f(N/pi)atan(pi/N) with the step held at 1/(N f), N = 10, which
+   lands it on 61.5 GHz after the warp, and the carrier runs use trtol 50.
+   The table gives the check against trapezoidal integration at 32 points a
+   cycle with reltol 1e-6 and a plain carrier, on the core of commit
+   85d6400 with its 30 fF of planned base wiring. The lever alone was
+   checked on one -30 dBm step held 100 ns, the drift bench against a
+   reference step held 200 ns, and transfer_low against the same deck at
+   the reference settings, read by the same code.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - check
+        - typ
+        - slow_hot
+      * - -30 dBm change, step held 100 ns
+        - +0.39%
+        - +0.43%
+      * - drift bench, responsivity at -20 C and 85 C
+        - +0.37%, +0.28%
+        - +0.26%, +0.03%
+      * - transfer_low, responsivity at -30 dBm
+        - +0.45%
+        - +0.60%
+      * - transfer_low, largest slope error, -40 to -28 dBm
+        - 0.004
+        - 0.003
+      * - transfer_low, largest slope error, -45 to -28 dBm
+        - 0.008
+        - 0.012
+
+   Every figure is within 1% in responsivity and 0.02 in slope. The upper
+   staircase was checked at typ from -28 to -20 dBm only (levels +0.44 to
+   +0.46%, slopes within 0.0001). Its reference at slow_hot was not run.
+
+5.5 Chain check misses its 0.02
+   ``make chain`` injects a current of 0.8 A/W times the power into COLD with
+   no carrier and reads OUT through both staircases, beside the same levels
+   held 200 ns as a settled reference. The reading agrees with the settled
+   run within 0.0015 dB/dB at typ and 0.008 at slow_hot over the binding
+   range. The slopes themselves fall to 0.947 at typ and 0.952 at slow_hot
+   from -16 to -15 dBm, against 1.000 with 0.02 allowed, and the settled run
+   gives the same. The cause is the load PMOS, which carries up to 5% of the
+   current at that level and compresses the collector, not the reading. The
+   miss is kept on the pending list.
+
 6 CPU time
 ==========
 
@@ -240,6 +303,61 @@ labsqd design notes
    12.72 kV/W after the staircase with the step held 150 ns. The settling has
    a slow part of about 2%, so the short windows read low. The drift figure
    divides by the smaller of these, which makes it pessimistic.
+
+6.4 Bench times after the levers
+   The table gives the CPU time of one run of each bench, user plus system
+   with its post script, with the levers of sections 5.3 and 5.4. Each was
+   measured on two cores of this machine with ``signoff sim
+   signoff/labsqd.toml BENCH --corner CORNER -j 1``, on the schematic core
+   with its 30 fF of planned base wiring, before the layout landed. Figures
+   marked with an asterisk were taken with three or four runs sharing the two
+   cores and read a few percent high. The stability and startup benches were
+   measured at typ and slow_hot only.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench (CPU-min)
+        - typ
+        - slow_hot
+        - slow_cold
+        - fast_cold
+        - fast_hot
+      * - transfer_low
+        - 6.24*
+        - 8.29*
+        - 8.17
+        - 7.03
+        - 7.54
+      * - transfer_high
+        - 8.69*
+        - 10.03*
+        - 9.06
+        - 9.31
+        - 11.78
+      * - function
+        - 0.99*
+        - 0.82
+        - 0.86
+        - 0.91
+        - 0.98
+      * - noise
+        - 0.72
+        - 0.80
+        - 0.83
+        - 0.71
+        - 0.69
+      * - drift
+        - 1.15
+        - 1.19
+        - 1.57*
+        - 1.39*
+        - 1.67*
+
+   With 20 drift samples at typ and the 20 samples of row ``a1_rail``, the
+   benches of one CI run came to about 126 CPU-min on the schematic, against
+   597 CPU-min in the first CI run. The extracted core and pair add about 12%
+   to a whole-detector run (section 8.4).
 
 7 Compressing load
 ==================
@@ -411,3 +529,43 @@ labsqd design notes
    responsivity at slow_hot (1.34 times its limit) cannot afford. That
    architecture was not built. The stretch row stays listed in
    ``signoff/pending`` with its best figures.
+
+8 Layout
+========
+
+8.1 Drawn core and pair
+   The core holds its 48 npn13G2 units from the kit's cell library at a
+   pitch of 6.7 um by 7.11 um, in 8 rows of the columns M R D D R M. The
+   detector and replica units are common-centroid by rows, and the mirror
+   columns sit at the outer edges, away from the RF wiring. Each row's two
+   detector bases join one 1 um Metal5 spine on the centre line, which runs
+   into the top plate of Cc. The RF group (RB, Cc, Rt) is north of the array
+   and the replica group, drawn as its mirror image, south of it. The RL
+   halves are interleaved A B B A and the load PMOS pair is common-centroid
+   with a dummy at each end. The input pair has ten fingers in the order
+   D A B B A A B B A D. The core measures 120.2 um by 146.0 um and the pair
+   30.4 um by 5.5 um (``signoff run signoff/labsqd_layout.toml``).
+
+8.2 Coupling capacitor turned over
+   With the RF port on the top plate of Cc, the bottom plate's 8 fF to the
+   substrate loaded the base net. Cc now has the base on its top plate and
+   RFIN on its bottom plate, which moves that capacitance onto the port. The
+   extracted base net fell from 25.1 fF to 17.1 fF to VSS. In the extraction
+   BASED carries 23.0 fF, of which 18.1 fF to VSS, against the 30 fF that the
+   schematic had planned.
+
+8.3 Odd finger count of the load PMOS
+   The load PMOS has three fingers a side, which cannot be drawn
+   common-centroid. Each finger is drawn as two of 2.08 um, six a side, with
+   the same total width.
+
+8.4 Extracted fingers slowed every bench
+   Magic extracts each finger and each dummy as a device of its own. The
+   core then had 14 PMOS instances against 2 in the schematic and each pair
+   10 NMOS against 2, and the function bench at typ took 70.7 CPU-s against
+   50.6 on the schematic. ``layout/merge.py`` merges fingers that share all
+   four nets, model and length into one device of their summed width,
+   junctions and finger count, and drops dummies whose terminals are all on
+   one net. The models configuration simulates that netlist through its
+   ``extracted`` key, which signoff requires to match the schematic. The function
+   bench at typ then took 51.3 CPU-s against 45.6 on the schematic.

@@ -74,8 +74,9 @@ into the design, and the test or run that covers it by name.
      - A staircase lag leaves part of each step unsettled, so the first
        reported slope reads high and the responsivity reads low.
      - Each half starts two steps below its first reported point and discards
-       them. The -30 dBm step is held 150 ns.
-     - Test ``test_staircase_with_lag_gives_true_slopes``.
+       them. Every step has the same length and is read by fitting its
+       measured tail (finding F2 below replaced the held -30 dBm step).
+     - Test ``test_staircase_through_the_measured_settling_gives_true_slopes``.
    * - R7
      - low
      - 800 nV/rtHz of 1/f noise at the collector difference gives 250 to
@@ -89,9 +90,9 @@ into the design, and the test or run that covers it by name.
        near -14.5 dBm and the collector falls to 0.54 V at -10 dBm.
      - The PMOS is stated to take over above the binding range, and the cold
        stretch rows are expected unmet. An overload burst is added.
-     - Bench ``function`` prints ``out_0dbm_v``, ``recovery_ns`` and
-       ``recovery_mv`` around a 0 dBm burst (``doc/design_checks.rst``
-       section 5).
+     - Bench ``overload`` (``make overload``, outside CI) prints
+       ``out_0dbm_v``, ``recovery_ns`` and ``recovery_mv`` around a 0 dBm
+       burst (``doc/design_checks.rst`` section 5).
    * - A1
      - medium
      - At ss, wcs, -20 C and 1.32 V the replica collector is near 1.11 V, so
@@ -144,8 +145,11 @@ that covers it.
      - Every step of the staircase has the same length, and each is read by
        fitting its measured tail. Responsivity comes from the same reading.
      - ``make chain``: a square-law current injected at COLD, read by the
-       project's staircase code, with every slope within 0.02 of 1.000 at
-       typ and slow_hot. Test ``test_staircase_with_lag_gives_true_slopes``.
+       project's staircase code within 0.008 dB/dB of the same levels held
+       200 ns, at typ and slow_hot. Its slopes miss the 0.02 bar about 1.000
+       by up to 0.053 near -15 dBm, because the load compresses there
+       (``doc/design_notes.rst`` section 5.5). Test
+       ``test_staircase_through_the_measured_settling_gives_true_slopes``.
    * - F3
      - medium
      - The two 3 kOhm base-feed resistors made 81% of the output noise power

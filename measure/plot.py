@@ -11,11 +11,21 @@ import sys
 from . import MeasureError, benches, rawfile
 
 
+def source(record):
+    """Schematic or extracted, from the cells that signoff gave the run."""
+    try:
+        with open(os.path.join(os.path.dirname(record), "cells.spice")) as handle:
+            cells = handle.read()
+    except OSError as error:
+        raise MeasureError(f"the run of {record} has no cells file: {error}") from error
+    return "extracted core and pair" if "core, extracted" in cells else "schematic"
+
+
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: python3 -m measure.plot RUNS_FOLDER OUTPUT.png", file=sys.stderr)
+    if len(arguments) != 3:
+        print("usage: python3 -m measure.plot RUNS_FOLDER OUTPUT.png RUN_NAME", file=sys.stderr)
         return 2
-    runs, output = arguments
+    runs, output, run_name = arguments
 
     import matplotlib
     matplotlib.use("Agg")
@@ -29,6 +39,7 @@ def main(arguments):
             print(f"plot: no typical-corner record of {name} under {runs}", file=sys.stderr)
             return 1
         try:
+            netlist = source(paths[0])
             _, zero, change, _ = benches.sweep(rawfile.read_one(paths[0]))
         except MeasureError as error:
             print(f"plot: {error}", file=sys.stderr)
@@ -46,7 +57,7 @@ def main(arguments):
     for axis in (absolute, decibel):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8)
-    figure.suptitle("labsqd transfer at the typical corner, schematic", fontsize=9)
+    figure.suptitle(f"labsqd transfer at the typical corner, {netlist}, {run_name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     return 0

@@ -18,6 +18,7 @@ TAIL_SKIP       = 12e-9      # s, edge response left out of each tail fit
 TAIL_BIN        = 0.25e-9    # s, bin width, many carrier cycles
 TAIL_BINS_MIN   = 16         # bins a step needs for its tail fit
 TAIL_SHORTEST   = 0.2        # ns, least time constant of a tail shape
+TAIL_LONGEST    = 60.0       # ns, greatest time constant of a tail shape
 TAIL_OPENING    = 4          # opening steps whose tails give the shape
 TAIL_REACH      = 2.0        # greatest extrapolation, in units of the fitted window's own change
 TAIL_ITERATIONS = 1200
@@ -109,7 +110,10 @@ def _fit(u, change, scale, shape):
 
 
 def _cost(u, change, scale, shape):
-    if not (shape[0] > TAIL_SHORTEST and shape[1] > TAIL_SHORTEST and np.all(np.isfinite(shape))):
+    # A pole much slower than the fitted window cannot be told from the level
+    # itself, and the fit then extrapolates every step off the record.
+    if not (TAIL_SHORTEST < shape[0] < TAIL_LONGEST and TAIL_SHORTEST < shape[1] < TAIL_LONGEST
+            and np.all(np.isfinite(shape))):
         return np.inf
     with np.errstate(all="ignore"):
         value = float(np.sum(_fit(u, change, scale, shape)[1]))
@@ -159,7 +163,7 @@ def _shape(u, change, scale):
         residual = (change - projected) / scale[:, None]
         return float(np.sum(residual ** 2))
 
-    trial = np.geomspace(1.0, 200.0, 60)
+    trial = np.geomspace(1.0, 0.9 * TAIL_LONGEST, 60)
     slow = float(trial[int(np.argmin([one_pole(value) for value in trial]))])
 
     best = None

@@ -132,11 +132,14 @@ pending list `signoff/pending`, which CI prints.
 
 ## 5 Files
 
+The project is laid out as the table shows.
+
 | path | contents |
 |------|----------|
 | `netlist/` | one SPICE subcircuit a block: `core`, `pair`, `bias` (leaf cells), `opamp`, `inamp`, `labsqd` |
+| `layout/` | Magic Tcl scripts of the drawn cells `core` and `pair`, the EXTBlock step, the finger merge of the extraction, the layout pictures and the decks of the drawn cells' own rows |
 | `benches/` | ngspice decks, one a bench, around the whole detector |
 | `measure/` | measurement package that the benches' post scripts call |
-| `signoff/` | sign-off configuration, its locked limits and the pending list |
+| `signoff/` | models configuration `labsqd.toml`, analog configuration `labsqd_layout.toml` of the drawn cells, their locked limits, the pending list, and `crossed/` with the crossed corners of the design checks |
 | `tests/` | pytest tests of the measurement package, with their cases and planted faults |
-| `doc/` | plan review, design notes and design-check records |
+| `doc/` | plan review, design notes, design-check records and plots |
