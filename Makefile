@@ -13,6 +13,8 @@ RUNS     := build/signoff
 # The post scripts run as python3, so the environment's own comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+.DEFAULT_GOAL := all
+
 .PHONY: all transfer test pytest signoff layout extraction window drift-corners crossed port a1-rail chain overload noise-table load-trade clean
 
 # ---------------------------------------------------------------- python environment

@@ -12,8 +12,9 @@ labsqd design checks
 
 The runs below are make targets outside CI, because each takes longer than
 CI can spend or checks a case that no locked row covers. Each section names
-the command that made its figures. All figures come from the schematic, with
-the estimated wire loads of the top cell.
+the command that made its figures and the netlist it ran on, the schematic
+with the estimated wire loads of the top cell or the extracted core and
+pair.
 
 2 RF port at 61.5 GHz
 =====================
@@ -190,13 +191,13 @@ against 0.636 V in the first core, whose base drive was about 1 dB higher.
 5 Overload at 0 dBm
 ===================
 
-The function bench holds 0 dBm for 40 ns after the -15 dBm step, then
-returns to zero input. Its records from the CI run on commit a5d1397 were
-read again with the project's raw reader. OUT falls through the whole burst
-at every corner, and the largest rise inside the burst is 0.32 mV (fast_cold),
-so no phase reversal was seen. The collector array saturates and VBB sags,
-which lifts the replica collector and moves OUT further down. OUT at the end
-of the burst is the figure ``out_0dbm_v`` of the function bench.
+The overload bench holds zero input, -30 dBm for 80 ns, -15 dBm for 60 ns and
+0 dBm for 40 ns, then returns to zero input for 139 ns (``make overload``,
+which is ``signoff sim signoff/labsqd.toml overload`` at the five corners).
+It ran on commit 4ecb825 with the extracted core and pair. The recovery time
+runs from the end of the burst until OUT stays within 10% of the -30 dBm
+change of its zero-input level. A time of 139 ns means that OUT had not
+returned when the record ended. The table gives the figures at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -204,31 +205,40 @@ of the burst is the figure ``out_0dbm_v`` of the function bench.
    * - corner
      - OUT at -15 dBm (V)
      - OUT at the end of the burst (V)
-     - OUT 100 ns after the burst, from zero input (mV)
+     - recovery (ns)
+     - OUT at the end, from zero input (mV)
    * - typ
      - 0.521
-     - 0.243
-     - -1.8
+     - 0.254
+     - 99
+     - -0.07
    * - slow_hot
-     - 0.687
-     - 0.362
-     - -13.0
+     - 0.679
+     - 0.369
+     - 139, not returned
+     - -1.21
    * - slow_cold
-     - 0.438
-     - 0.253
-     - -6.2
+     - 0.403
+     - 0.242
+     - 116
+     - -0.35
    * - fast_cold
-     - 0.284
-     - 0.068
-     - -0.2
+     - 0.339
+     - 0.084
+     - 70
+     - -0.005
    * - fast_hot
-     - 0.617
-     - 0.225
-     - -0.4
+     - 0.643
+     - 0.245
+     - 87
+     - -0.01
 
-Recovery after the burst is slower than the hold pole. At typ and the slow
-corners OUT is still more than 10% of the -30 dBm change away from its zero
-level 100 ns after the burst.
+OUT falls through the whole burst at every corner, and the largest rise
+inside it, read from the same records, is 0.39 mV at slow_hot, so the
+output does not reverse in overload. The collector array saturates in the
+burst, and the recovery is slower than the hold pole. At slow_hot OUT is
+still 1.2 mV below its zero level 139 ns after the burst, against a band of
+0.66 mV.
 
 6 Noise contributions at 1 MHz
 ==============================

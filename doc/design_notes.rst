@@ -234,6 +234,26 @@ labsqd design notes
    current at that level and compresses the collector, not the reading. The
    miss is kept on the pending list.
 
+5.6 Tail fit lost at fast_cold
+   In the first CI run with the fitted staircase, transfer_high at fast_cold
+   gave no figure. Its step response rings at 66 MHz before its 9 ns tail,
+   so the one-pole estimate that starts the fit ran to its upper end of
+   200 ns, and the fit settled on a pole of 2.1 us. Such a pole cannot be told
+   from the level over a window of 18 ns, and every step extrapolated off the
+   record and was left unread. The tail's time constants are now bounded to
+   60 ns and the one-pole estimate to 54 ns. The same record then reads a
+   9.3 ns tail with a 66 MHz pair, and each level lies within 1.1 mV of the
+   end of its step up to -14 dBm.
+
+5.7 Drift windows of 40 ns
+   The drift bench held -30 dBm for 44 ns at each temperature end. To save
+   CPU time it now holds it for 34 ns. Against the 44 ns window, on the
+   extracted core and pair, the responsivity at -20 C and 85 C moved by
+   -0.27% and -0.27% at typ and by -0.51% and -0.82% at slow_hot, so the
+   shorter window still reads within 1% of the 32-point reference at both
+   corners (section 5.4). A 30 ns window read 1.66% low at 85 C at slow_hot
+   and was not taken.
+
 6 CPU time
 ==========
 
@@ -358,6 +378,19 @@ labsqd design notes
    benches of one CI run came to about 126 CPU-min on the schematic, against
    597 CPU-min in the first CI run. The extracted core and pair add about 12%
    to a whole-detector run (section 8.4).
+
+6.5 Whole CI run
+   ``bash .ci/run`` on a clean clone of commit 4ecb825, with an empty HOME
+   and all eight cores, passed in 20 min 35 s of wall time and 133.3 CPU-min
+   of user plus system time (7938 s and 62 s, printed by ``.ci/run`` and by
+   ``/usr/bin/time`` around it). That covers the package installation,
+   pytest (2 min), the layouts and their extraction, the models
+   configuration on the extracted core and pair, and the analog
+   configuration. On a two-core machine the same work is expected to take
+   about 70 min, which was not run. The budget of 180 CPU-min leaves about
+   47 CPU-min for the model bench. The run before it, on commit ec10148,
+   took 156.8 CPU-min and failed at transfer_high at fast_cold (section
+   5.6), before the drift windows were shortened (section 5.7).
 
 7 Compressing load
 ==================

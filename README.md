@@ -58,59 +58,77 @@ The top cell `labsqd` has six ports.
 
 ## 3 Results
 
-All figures below come from the schematic, with the estimated wire loads of
-the top cell, in one run of `bash .ci/run` (`signoff run
-signoff/labsqd.toml`) on commit a5d1397. The commits since then change
-comments, the order of the benches, the set-up of the Python environment and
-the documents only. The table gives each row's figure at each corner. No
-layout is drawn yet, so no figure comes from an extracted netlist or from the
-model.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of
+commit 4ecb825, which ran `signoff run signoff/labsqd.toml` and `signoff run
+signoff/labsqd_layout.toml`. The core and the input pair were simulated as
+their extracted layouts (capacitance only, with parallel MOS fingers merged),
+and the bias and the rest of the amplifier as schematics. signoff labels such
+a run "on the schematic", because the bias is not drawn. The commits after it
+change the documents, the pending list, the transfer plot and the default
+target of the Makefile only. The table
+gives each locked row's figure at each corner.
 
 | row | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |-----|-------|-----|----------|-----------|-----------|----------|
-| main: responsivity from power-down release (V/W) | >= 4000 | 10844 | 6333 | 12607 | 17621 | 8635 |
-| responsivity at -30 dBm, staircase (V/W) | >= 4000 | 10885 | 6498 | 12717 | 17629 | 8646 |
-| NEP at 1 MHz, estimate from .noise (pW/rtHz) | <= 80 | 24.7 | 40.7 | 22.0 | 16.1 | 28.7 |
-| least slope, -40 to -28 dBm (dB/dB) | >= 0.3 | 0.93 | 0.83 | 0.90 | 0.98 | 0.96 |
-| greatest slope, -40 to -28 dBm (dB/dB) | <= 1.3 | 1.07 | 1.19 | 1.11 | 1.03 | 1.04 |
-| least step, -40 to -28 dBm (uV) | >= 0 | 276 | 161 | 320 | 452 | 222 |
-| least slope, -28 to -15 dBm (dB/dB) | >= 0.3 | 1.01 | 1.00 | 1.01 | 0.97 | 1.00 |
-| greatest slope, -28 to -15 dBm (dB/dB) | <= 1.3 | 1.06 | 1.05 | 1.11 | 1.04 | 1.02 |
-| least step, -28 to -15 dBm (uV) | >= 0 | 4430 | 2569 | 5146 | 7283 | 3526 |
-| zero-input drift, -20 to 85 C (uW) | <= 1 | 0.093 | 0.027 | 0.027 | 0.045 | 0.175 |
-| zero-input drift, worst of 20 mismatch samples at typ (uW) | <= 1 | 0.207 | | | | |
-| least phase margin of A1 and A2 with 2 pF (deg) | >= 55 | 82.9 | 94.0 | 66.0 | 74.7 | 82.1 |
-| bias start-up, worse of the two sequences (us) | <= 5 | 1.44 | 1.27 | 1.53 | 1.24 | 1.52 |
+| main: responsivity from power-down release (V/W) | >= 4000 | 11034 | 6605 | 13002 | 17729 | 8271 |
+| responsivity at -30 dBm, staircase (V/W) | >= 4000 | 11047 | 6654 | 13040 | 17737 | 8283 |
+| NEP at 1 MHz, estimate from .noise (pW/rtHz) | <= 80 | 12.6 | 22.7 | 10.6 | 7.5 | 16.2 |
+| least slope, -40 to -28 dBm (dB/dB) | >= 0.3 | 1.001 | 1.000 | 1.001 | 1.001 | 1.000 |
+| greatest slope, -40 to -28 dBm (dB/dB) | <= 1.3 | 1.004 | 1.002 | 1.006 | 1.007 | 1.002 |
+| least step, -40 to -28 dBm (uV) | >= 0 | 286 | 172 | 337 | 458 | 215 |
+| least slope, -28 to -15 dBm (dB/dB) | >= 0.3 | 1.005 | 1.003 | 1.008 | 0.840 | 0.958 |
+| greatest slope, -28 to -15 dBm (dB/dB) | <= 1.3 | 1.035 | 1.038 | 1.120 | 1.021 | 1.000 |
+| least step, -28 to -15 dBm (uV) | >= 0 | 4568 | 2735 | 5410 | 7360 | 3394 |
+| zero-input drift, -20 to 85 C (uW) | <= 1 | 0.088 | 0.034 | 0.034 | 0.041 | 0.190 |
+| zero-input drift, worst of 20 mismatch samples at typ (uW) | <= 1 | 0.216 | | | | |
+| least phase margin of A1 and A2 with 2 pF (deg) | >= 55 | 81.9 | 92.6 | 74.2 | 65.9 | 83.1 |
+| bias start-up, worse of the two sequences (us) | <= 5 | 1.43 | 1.26 | 1.52 | 1.24 | 1.53 |
 | supply power at zero input (mW) | <= 0.8 | 0.533 | | | | |
 | model error against the transistors (dB) | <= 0.5 | not built | not built | | | |
 
-That run ends SIGNOFF OPEN. Every binding row is met on the schematic but
-the model row, which is open with the model itself on the pending list. The
-whole run took 79 min on eight cores.
+That run ends SIGNOFF OPEN on the models configuration. Every binding row is
+met at every corner but the model row, which is open with the model itself
+on the pending list. The analog configuration of the drawn cells ends
+SIGNOFF PASS: DRC has no error, LVS matches both cells, and the planted
+layout fault is caught by LVS. The planted start-up fault is caught by row
+`startup`. The whole run took 20 min 35 s of wall time on eight cores and
+133.3 CPU-min of user plus system time, within the 180 CPU-min that CI may
+spend on a two-core machine.
+
+The project's own rows hold at every corner of the same run. The table
+gives their figures.
+
+| row | limit | figure |
+|-----|-------|--------|
+| `a1_rail`: first op-amp output below VDD, slow_cold at 1.32 V and VREF 0.88 V, worst of 20 samples (mV) | >= 50 | 71.4 |
+| `release_error`: OUT after power-down release against the operating point of the carrier window, worst corner (uV) | <= 40 | 2.4 |
+| `core_responsivity`: collector responsivity of the extracted core alone at -30 dBm, worst corner (V/W) | >= 1334 | 2456 |
+| `pair_gate`: input capacitance of the extracted pair at 1 MHz, worst corner (fF) | <= 300 | 128.9 |
 
 Of the stretch rows, the slope window from -45 to -28 dBm holds at every
-corner (0.83 to 1.19 dB/dB). From -28 to -10 dBm the least slope is 0.11 at
-typ, 0.035 at slow_cold, 0.0007 at fast_cold and 0.58 at fast_hot, because
-OUT reaches its lower rail below -10 dBm there, so that row is unmet. The
-NEP at 10 kHz is 21 to 68 pW/rtHz against 150.
+corner (1.000 to 1.007 dB/dB), and the NEP at 10 kHz is 15.8 to 56.1
+pW/rtHz against 150. From -28 to -10 dBm the least slope is 0.97 at
+slow_hot and 0.91 at fast_hot, but -0.023 at typ, 0.024 at slow_cold and
+0.002 at fast_cold, because OUT reaches its lower rail before -10 dBm there.
+At typ the step from -11 to -10 dBm then goes the wrong way by 4.3 mV. Both
+rows stay on the pending list, with three load attempts recorded in
+`doc/design_notes.rst` section 7.
 
-In the function bench OUT is pulled to VDD within 1 mV in power-down. The
-supply current in power-down is 5.7 to 16.6 uA over the corners, nearly all
-of it through the gain network between OUT and VREF. That figure is
-`pd_supply_ua` of the startup bench, taken over the 100 ns before the release,
-which the post script computed afterwards from the same run's records. After a
-0 dBm burst OUT has not returned within 10% of the -30 dBm change 100 ns
-later at typ and at the slow corners. It is then 1.8 mV off at typ and 13 mV
-off at slow_hot, because the rectifier saturates in overload.
+The design checks outside CI are recorded in `doc/design_checks.rst`: the
+RF port, drift over 20 samples at every corner (worst 0.73 uW at fast_hot),
+the output window over 20 samples at both cold corners, the noise
+contributions, the crossed corners and the overload burst. The load trade,
+the chain check and the CPU time of each bench are in
+`doc/design_notes.rst`.
 
-The project's own row `a1_rail` holds the first op-amp output at least 50 mV
-below VDD at slow_cold, 1.32 V and VREF 0.88 V over 20 mismatch samples. The
-worst sample is 69.3 mV.
-
-The figure below is the transfer at the typical corner from the same run
-(`python3 -m measure.plot build/signoff doc/transfer_typ.png`).
+The figure below is the transfer at the typical corner on the extracted
+core and pair, made by the main job (`make`) on commit 4ecb825.
 
 ![transfer at the typical corner](doc/transfer_typ.png)
+
+The layouts of the core (120.2 um by 146.0 um) and of the input pair
+(30.4 um by 5.5 um) are drawn by `make layout` and pictured in
+`doc/core_layout.png` and `doc/pair_layout.png` by `layout/picture.py`.
 
 ## 4 Set-up
 
@@ -119,16 +137,33 @@ the project's root.
 
 | command | what it does |
 |---------|--------------|
-| `bash .ci/run` | installs the packages, then passes the tests (`make test`): pytest on the measurement package and `signoff run` on each configuration in `signoff/` |
-| `make` | the main job: the whole-circuit transfer at the typical corner, plotted to `doc/transfer_typ.png` |
+| `bash .ci/run` | installs the packages, then passes the tests (`make test`): pytest on the measurement package, the layouts and their extraction, and `signoff run` on each configuration in `signoff/`; it ends by printing the pending list and its own CPU time |
+| `make` | the main job: draws and extracts the core and the pair, runs both transfer staircases at the typical corner, and plots them to `doc/transfer_typ.png`; it took 8 min 30 s of wall time and 15 CPU-min on this machine, because the two staircases run side by side |
 
 Both build the Python environment in `build/venv` from `requirements.txt`
-when it is missing.
+when it is missing, and every make target that runs a bench does the same.
+The runs are written under `build/`.
 
 The project needs the command `signoff`, installed on this machine, as its
 sign-off tool. The last line of `signoff run` is the verdict. Only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that every failing item stands on the
-pending list `signoff/pending`, which CI prints.
+pending list `signoff/pending`, which CI prints. The layout also needs Magic,
+Netgen and KLayout with its Python module in `$PYTHON_EXE`, which the machine
+holds and `.ci/run` checks.
+
+The design checks are make targets. The table lists them.
+
+| target | what it runs |
+|--------|--------------|
+| `make window` | output window over 20 samples at both cold corners and both VREF ends |
+| `make drift-corners` | drift over 20 samples at the four corners that CI runs without samples |
+| `make crossed` | each block's shortest benches at the crossed corners of `signoff/crossed/labsqd_crossed.toml` |
+| `make a1-rail` | row `a1_rail` alone |
+| `make port` | return loss and base drive at 61.5 GHz |
+| `make overload` | the 0 dBm burst and the return to zero input |
+| `make chain` | a square-law current injected at COLD, read through both staircases |
+| `make noise-table` | `.noise` contributions by device group at typ and slow_hot |
+| `make load-trade` | load conductance, hold pole, carrier steps and zero-input spread of the load |
 
 ## 5 Files
 
