@@ -226,13 +226,14 @@ labsqd design notes
 5.5 Chain check misses its 0.02
    ``make chain`` injects a current of 0.8 A/W times the power into COLD with
    no carrier and reads OUT through both staircases, beside the same levels
-   held 200 ns as a settled reference. The reading agrees with the settled
-   run within 0.0015 dB/dB at typ and 0.008 at slow_hot over the binding
-   range. The slopes themselves fall to 0.947 at typ and 0.952 at slow_hot
-   from -16 to -15 dBm, against 1.000 with 0.02 allowed, and the settled run
-   gives the same. The cause is the load PMOS, which carries up to 5% of the
-   current at that level and compresses the collector, not the reading. The
-   miss is kept on the pending list.
+   held 200 ns as a settled reference. On the extracted core and pair of
+   commit 4ecb825 the reading agrees with the settled run within 0.0013
+   dB/dB at typ and 0.0085 at slow_hot over the binding range. The slopes
+   themselves fall to 0.942 at typ and 0.949 at slow_hot from -16 to
+   -15 dBm, against 1.000 with 0.02 allowed, and the settled run gives 0.942
+   and 0.940 there. The cause is the load PMOS, which carries up to 5% of
+   the current at that level and compresses the collector, not the reading.
+   The miss is kept on the pending list.
 
 5.6 Tail fit lost at fast_cold
    In the first CI run with the fitted staircase, transfer_high at fast_cold

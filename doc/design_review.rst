@@ -145,9 +145,9 @@ that covers it.
      - Every step of the staircase has the same length, and each is read by
        fitting its measured tail. Responsivity comes from the same reading.
      - ``make chain``: a square-law current injected at COLD, read by the
-       project's staircase code within 0.008 dB/dB of the same levels held
+       project's staircase code within 0.0085 dB/dB of the same levels held
        200 ns, at typ and slow_hot. Its slopes miss the 0.02 bar about 1.000
-       by up to 0.053 near -15 dBm, because the load compresses there
+       by up to 0.058 near -15 dBm, because the load compresses there
        (``doc/design_notes.rst`` section 5.5). Test
        ``test_staircase_through_the_measured_settling_gives_true_slopes``.
    * - F3
