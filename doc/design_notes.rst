@@ -332,8 +332,8 @@ labsqd design notes
    signoff/labsqd.toml BENCH --corner CORNER -j 1``, on the schematic core
    with its 30 fF of planned base wiring, before the layout landed. Figures
    marked with an asterisk were taken with three or four runs sharing the two
-   cores and read a few percent high. The stability and startup benches were
-   measured at typ and slow_hot only.
+   cores and read a few percent high. The stability and startup benches took
+   0.04 and 0.15 CPU-min a run at typ and slow_hot.
 
    .. list-table::
       :header-rows: 1
@@ -389,7 +389,10 @@ labsqd design notes
    configuration on the extracted core and pair, and the analog
    configuration. On a two-core machine the same work is expected to take
    about 70 min, which was not run. The budget of 180 CPU-min leaves about
-   47 CPU-min for the model bench. The run before it, on commit ec10148,
+   47 CPU-min for the model bench. A second clean-clone run on commit
+   4e32470, whose circuits, benches and configurations are the same, gave
+   the same figures in 18 min 54 s and 121.4 CPU-min, so the CPU time moves
+   by about 10% from run to run. The run before them, on commit ec10148,
    took 156.8 CPU-min and failed at transfer_high at fast_cold (section
    5.6), before the drift windows were shortened (section 5.7).
 
