@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .DEFAULT_GOAL := all
 
-.PHONY: all transfer test pytest signoff layout extraction window drift-corners crossed port a1-rail chain overload noise-table load-trade clean
+.PHONY: all transfer test pytest signoff layout extraction curves datasheet window drift-corners crossed port a1-rail chain overload noise-table load-trade clean
 
 # ---------------------------------------------------------------- python environment
 $(STAMP): requirements.txt
@@ -59,6 +59,20 @@ layout:
 extraction: layout
 	signoff extract signoff/labsqd_layout.toml core pair
 	for cell in core pair; do python3 layout/merge.py build/extracted/$$cell.spice build/layout/$$cell.merged.spice; done
+
+# ---------------------------------------------------------------- model records
+# Model fitted at the five corners, each at -20, 27 and 85 C, with the full
+# transfer from -50 to 0 dBm and the noise density
+curves: $(STAMP) extraction
+	mkdir -p build/curves
+	for corner in typ slow_hot slow_cold fast_cold fast_hot; do \
+	    rm -rf build/curves/$$corner; \
+	    $(SIM) curves --corner $$corner --at temp=-20,27,85 --out build/curves/$$corner | tee build/curves/$$corner.log; \
+	done
+
+# Datasheet plots and corner table from the model curves
+datasheet: $(STAMP)
+	$(PYTHON) -m measure.datasheet build/curves doc "make curves on commit $$(git rev-parse --short HEAD)" | tee build/curves/table.txt
 
 # ---------------------------------------------------------------- design checks
 # Output window over mismatch at both cold corners and both reference ends

@@ -249,3 +249,48 @@ same form.
        the drawing, and Cc and Rt sized with it.
      - Row ``responsivity`` on the extracted core at every corner. Own row
        ``core_responsivity`` of the drawn core.
+
+4 Faults found while building the model
+=======================================
+
+The model and its bench were built against the plan's equations and the
+transistor records. The table gives each fault that this met, in the same
+form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - M1
+     - medium
+     - The plan's load equation with one slope factor does not hold past
+       about 60 uA of rectified current (-12 dBm at typ), where the load
+       PMOS leaves weak inversion. Fitted to 100 uA, n ran onto its bound.
+     - The load is fitted to 60 uA with an effective n of 2.2 to 2.3, and
+       the model's transfer above -12 dBm is called an extrapolation.
+     - Row ``model`` from -40 to -15 dBm. ``doc/design_notes.rst`` section
+       9.4.
+   * - M2
+     - medium
+     - The amplifier's response from COLD to OUT is not one pole. At typ it
+       falls to two thirds of its gain near 17 MHz and holds there to about
+       56 MHz, so a single pole at the 3 dB point only approximates the
+       output settling.
+     - The model keeps one amplifier pole at the 3 dB point, and its
+       settling time is labelled a model figure.
+     - Figure ``model.settle_ns``, recorded, no row.
+   * - M3
+     - low
+     - A hold capacitor slip large enough to pull the hold pole under 10 MHz
+       cannot be drawn, because the kit's generator stops at 30 um. A slip
+       that halves the bias current puts the load drop at the 110 mV floor
+       under which every bench refuses a dead detector.
+     - The planted fault of the model swaps the feedback resistors of the
+       second op-amp, which halves the gain on COLD with the core unchanged.
+     - Fault ``gain_resistors_swapped``, caught by own row
+       ``model_responsivity``.

@@ -149,13 +149,16 @@ The project needs the command `signoff`, installed on this machine, as its
 sign-off tool. The last line of `signoff run` is the verdict. Only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that every failing item stands on the
 pending list `signoff/pending`, which CI prints. The layout also needs Magic,
-Netgen and KLayout with its Python module in `$PYTHON_EXE`, which the machine
-holds and `.ci/run` checks.
+Netgen and KLayout with its Python module in `$PYTHON_EXE`, and the model
+needs Verilator 5.046 with a C++ compiler. The machine holds them, and
+`.ci/run` checks them.
 
 The design checks are make targets. The table lists them.
 
 | target | what it runs |
 |--------|--------------|
+| `make curves` | the model fitted at the five corners, each at -20, 27 and 85 C, with the transfer from -50 to 0 dBm and the noise density |
+| `make datasheet` | the datasheet plots `doc/datasheet_*.png` and the corner table, from the runs of `make curves` |
 | `make window` | output window over 20 samples at both cold corners and both VREF ends |
 | `make drift-corners` | drift over 20 samples at the four corners that CI runs without samples |
 | `make crossed` | each block's shortest benches at the crossed corners of `signoff/crossed/labsqd_crossed.toml` |
@@ -175,7 +178,8 @@ The project is laid out as the table shows.
 | `netlist/` | one SPICE subcircuit a block: `core`, `pair`, `bias` (leaf cells), `opamp`, `inamp`, `labsqd` |
 | `layout/` | Magic Tcl scripts of the drawn cells `core` and `pair`, the EXTBlock step, the finger merge of the extraction, the layout pictures and the decks of the drawn cells' own rows |
 | `benches/` | ngspice decks, one a bench, around the whole detector |
-| `measure/` | measurement package that the benches' post scripts call |
+| `measure/` | measurement package that the benches' post scripts call, and the datasheet plots |
+| `model/` | real-number SystemVerilog model, its Verilator bench, the block decks and fits of the model bench |
 | `signoff/` | models configuration `labsqd.toml`, analog configuration `labsqd_layout.toml` of the drawn cells, their locked limits, the pending list, and `crossed/` with the crossed corners of the design checks |
-| `tests/` | pytest tests of the measurement package, with their cases and planted faults |
-| `doc/` | plan review, design notes, design-check records and plots |
+| `tests/` | pytest tests of the measurement package and the model, with their cases and planted faults |
+| `doc/` | datasheet, plan review, design notes, design-check records and plots |
