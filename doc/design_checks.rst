@@ -424,3 +424,41 @@ closest approach is the first op-amp output at slow and cold at 1.32 V,
 95.8 mV below VDD at VREF 0.89 V, which row ``a1_rail`` covers over 20
 samples at VREF 0.88 V. The lowest collector at -15 dBm is 0.685 V, at ss
 with bcs and -20 C, against the 0.60 V floor of the input pair.
+
+8 Model curves
+==============
+
+``make curves`` on commit c5bfcce fitted the model at each of the five
+corners at -20, 27 and 85 C, 15 runs of bench ``curves`` on the extracted
+core and pair, in 57.4 CPU-min (about 23 min on eight cores). Each run ran
+the model from -50 to 0 dBm in 0.25 dB steps and wrote its noise density.
+``make datasheet`` plotted them and printed the corner table of
+``doc/datasheet.rst`` section 4.5. Every run fitted within the bench's
+limits, with 0.06 to 0.35% rms in the rectifier fit.
+
+The model's responsivity at -30 dBm at the three corners that the model
+bench does not run can be set against row ``responsivity`` of the CI run
+on the same commit. The table gives both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model (V/W)
+     - transistor staircase (V/W)
+     - difference
+   * - slow_cold
+     - 13056
+     - 13038
+     - +0.14%
+   * - fast_cold
+     - 17851
+     - 17737
+     - +0.64%
+   * - fast_hot
+     - 8281
+     - 8283
+     - -0.02%
+
+The model's zero-input drift, without mismatch, equals the drift bench's
+nominal figure at every corner to the third decimal.

@@ -3,9 +3,9 @@
 .. Design failures met in labsqd, with cause and fix
 .. ----------------------------------------------------------------------------
 
-==================
+===================
 labsqd design notes
-==================
+===================
 
 1 Detector core
 ===============
@@ -396,6 +396,54 @@ labsqd design notes
    took 156.8 CPU-min and failed at transfer_high at fast_cold (section
    5.6), before the drift windows were shortened (section 5.7).
 
+6.6 Whole CI run with the model, on a slower host
+   ``bash .ci/run`` on a clean clone of commit c5bfcce, which adds the model
+   bench and its planted fault, passed in 70 min 54 s of wall time and
+   347.9 CPU-min (20709 s user, 168 s system, printed by ``.ci/run``) on
+   another host of this machine kind, an eight-core Xeon at 2.0 GHz. That
+   is above the budget of 180 CPU-min, and on a two-core machine of that
+   speed CI would outrun its 120 min. The circuits and benches of the
+   earlier runs gave the same figures there, at 1.9 to 2.4 times their
+   earlier CPU time. Bench startup took 0.29 CPU-min at typ against 0.15,
+   and bench noise 1.81 against about 0.81 with the extraction's 12%. The
+   table gives the time of each bench in that run, read from its run
+   folders, whose single-thread runs each held one core.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench
+        - runs
+        - CPU-min
+      * - transfer_high
+        - 5
+        - 108.4
+      * - transfer_low
+        - 5
+        - 77.4
+      * - drift
+        - 25
+        - 74.9
+      * - model
+        - 2
+        - 27.8
+      * - model again, under fault ``gain_resistors_swapped``
+        - 2
+        - 26.2
+      * - function, noise, startup, rail, stability
+        - 40
+        - 19.0
+      * - startup again, under fault ``startup_disabled``
+        - 5
+        - 1.3
+
+   pytest took about 6 CPU-min and the layouts, extraction, DRC and LVS
+   the rest. Scaled by the host's factor of about 2.2,
+   the run would take about 158 CPU-min on the host of sections 6.4 and
+   6.5, of which the model bench and its fault are about 24. The miss stays
+   on the pending list as ``ci_cpu_budget``. No lever was tried against it
+   in this run.
+
 7 Compressing load
 ==================
 
@@ -606,3 +654,138 @@ labsqd design notes
    one net. The models configuration simulates that netlist through its
    ``extracted`` key, which signoff requires to match the schematic. The function
    bench at typ then took 51.3 CPU-s against 45.6 on the schematic.
+
+9 Model
+=======
+
+9.1 Model and its fits
+   The real-number model ``model/labsqd.sv`` carries the transfer as the
+   plan writes it. The junction drive is x = sqrt(2 eta rs P)/(nf VT), the
+   rectified current is ic (I0(x) - 1), and the collector drop v solves
+   u + g (e^u - 1) = i with u = v/(n VT) and i = ic (I0(x) - 1) rl/(n VT).
+   OUT is vref + offset - gain v, held at or above out_low. The hold node
+   integrates the rectified current against the load on the capacitance
+   that gives the fitted hold pole, and OUT follows it through one pole of
+   the amplifier. The output noise density is white with a 1/f corner,
+   shaped by the same amplifier pole.
+
+   The model bench (``signoff/labsqd.toml`` bench ``model``) fits these
+   parameters at each corner from three block simulations in
+   ``model/decks/``. Deck ``load.sp`` injects a DC current at COLD of the
+   whole detector at zero input and sweeps it to 100 uA, takes the AC
+   response of COLD and OUT to that current, runs ``.noise`` at OUT, and
+   sweeps one npn13G2 unit for its ideality. Deck ``rectifier.sp`` steps the
+   bias and core alone through seven carrier levels from -36 to -12 dBm.
+   Only the levels whose collector drop lies inside the span of the fitted
+   load enter the rectifier fit, six at typ and seven at slow_hot. The table
+   gives the fitted parameters of the CI run on commit c5bfcce, on the
+   extracted core and pair.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - parameter
+        - taken from
+        - typ
+        - slow_hot
+      * - nf
+        - slope of ln Ic against Vbe between 1.5 and 6 uA
+        - 1.027
+        - 1.037
+      * - rl, g, n
+        - injected current to 60 uA against the collector difference
+        - 4566 ohm, 0.0244, 2.31
+        - 5060 ohm, 0.0244, 2.20
+      * - ic, eta
+        - rectified current of the seven levels, through the fitted load
+        - 53.6 uA, 0.436
+        - 47.9 uA, 0.377
+      * - gain, offset, out_low
+        - OUT against the collector difference, over the first 0.4 V of fall
+        - 2.985, +2.0 mV, 62 mV
+        - 2.989, -0.5 mV, 58 mV
+      * - f_hold
+        - 3 dB point of COLD's impedance
+        - 58.5 MHz
+        - 51.0 MHz
+      * - f_amp
+        - 3 dB point of OUT over COLD
+        - 19.7 MHz
+        - 10.5 MHz
+      * - noise_white, noise_corner
+        - ``.noise`` at OUT from 1 kHz to 1 MHz
+        - 135.8 nV/rtHz, 44.9 kHz
+        - 146.9 nV/rtHz, 53.7 kHz
+
+   The load fit leaves 0.27% rms at typ and 0.23% at slow_hot, and the
+   rectifier fit 0.15% and 0.18%. The fitted n of 2.2 to 2.3 is an
+   effective slope factor, because the load PMOS moves from weak into
+   moderate inversion over the fitted span. At the fast process and 85 C the
+   PMOS is in moderate inversion at the quiescent point already. There
+   ``make curves`` fitted n of 4.4 and g of 0.46 at fast_cold with 0.12% rms,
+   so g is then a figure of the fit and not the conductance ratio of the
+   load at its quiescent point. The search for n runs from 0.8 to 8.
+
+9.2 Agreement with the transistors
+   The bench runs the Verilator model from -40 to -15 dBm and compares its
+   output change with a 25 ns staircase of the whole detector in 2.5 dB
+   steps, read by ``measure.staircase``. In the same CI run the worst
+   difference is 0.096 dB at typ, at -15 dBm, and 0.108 dB at slow_hot,
+   against 0.5 dB. At typ the model is within 0.015 dB up to -17.5 dBm and
+   reads 2.2% low at -15 dBm.
+   At slow_hot it reads 1.9 to 2.5% low at every level. The core alone gives
+   that much less collector change through the fitted gain than the whole
+   detector. The cause was not isolated.
+
+   The model's responsivity at -30 dBm is 11058 V/W at typ and 6526 V/W at
+   slow_hot, and its NEP at 1 MHz 12.5 and 23.0 pW/rtHz. Its step from zero
+   input to -30 dBm settles to 1% in 40.5 ns at typ and 73.6 ns at slow_hot.
+   These figures come from the model and are labelled so in the datasheet.
+
+9.3 Junction sweep short of the hot corner
+   The unit sweep first ran from 0.70 to 0.80 V. At 85 C the unit passes
+   1.5 to 6 uA below 0.70 V, so the fit found no point and the bench
+   stopped. The sweep now runs from 0.50 to 0.90 V.
+
+9.4 Load equation above -12 dBm
+   Fitted up to 100 uA of injected current, the slope factor n ran onto its
+   search bound, because the load PMOS leaves weak inversion there. The fit
+   now stops at 60 uA, the rectified current of about -12 dBm at typ. The
+   model's transfer above -12 dBm is an extrapolation of that fit, and OUT
+   is held at out_low once it reaches it.
+
+   At -20 C the -12 dBm level of the rectifier deck put the collector drop
+   at 0.31 V, past the 0.23 V that the fitted load spans at typ. Inverted
+   through the extrapolated load, it left the rectifier fit with 4.4 to
+   6.1% rms at typ, fast_cold and fast_hot, and those runs of ``make
+   curves`` stopped. Only the levels inside the fitted span now enter the
+   rectifier fit. At 85 C and the fast process the best n lay above the
+   first search bound of 4, and the bound was raised to 8.
+
+9.5 Settled steps refused by the tail fit
+   The core alone settles through its hold pole in a few nanoseconds. The
+   tail fit of ``measure.staircase`` then finds almost no change over a
+   step's end and refuses the step whose fit reaches past it. The rectifier
+   deck therefore uses 20 ns steps read by the mean over their last 5 ns.
+   In the whole-detector sweep, 20 ns steps left 10 of its 12 steps unread
+   at typ, because OUT's slow tail is about 16 ns there. That sweep keeps the
+   25 ns steps of the transfer benches.
+
+9.6 Planted fault of the model
+   A detector hold capacitor entered as 41 um instead of 14 um cannot be
+   drawn. The kit's generator stops at 30 um, and ``signoff extract``
+   refused the layout ("area=900 in the layout"). A 30 um capacitor gives
+   about 21 MHz, which no row catches. An IREF mirror of 10 units instead of
+   20 halves the detector current, but at slow_hot the load drop is then
+   105.5 mV, below the 110 mV under which every bench refuses a dead
+   detector, so the model bench printed no figure at all. The planted
+   fault is therefore the swapped feedback resistors of the second op-amp
+   (``tests/faults/gain_resistors_swapped.patch``), which halves the gain
+   on COLD and leaves the core as it is. On a patched copy the model bench
+   fitted a gain of 1.500 at typ and 1.501 at slow_hot, and the model's
+   responsivity fell to 5559 V/W at typ and 3278 V/W at slow_hot, so own
+   row ``model_responsivity`` catches it at slow_hot. The model still agreed
+   with the transistors within 0.043 dB at typ. At slow_hot OUT rings after
+   each step with the second op-amp's feedback factor doubled, and the tail
+   fit could not read the sweep. The bench then prints no ``err_db``, which
+   fails row ``model``, and still prints the model's own figures.

@@ -1,0 +1,669 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst
+.. labsqd 61.5 GHz LO power detector datasheet
+.. ----------------------------------------------------------------------------
+
+==========================================
+labsqd 61.5 GHz LO power detector
+==========================================
+
+1 Description
+=============
+
+labsqd is a 61.5 GHz local-oscillator power detector IP for IHP SG13G2. It
+sits on the coupler tap of an LO line and reports the LO level as a DC
+voltage about a reference, into the 2 pF sampling input of the next stage.
+OUT falls as the input power rises, on a square law from -40 to -15 dBm.
+
+The tap is terminated on chip by an rppd resistor and coupled by a cap_cmim
+onto the bases of sixteen npn13G2 units, whose base-emitter junctions
+rectify the tone. The collector load is an rppd resistor shunted by a
+diode-connected sg13_lv_pmos in weak inversion, which takes over the
+rectified current above the square-law range and compresses the top of the
+transfer inside the collector's swing. A cap_cmim holds the rectified
+level. An identical replica with no RF sets the zero and tracks temperature.
+A beta-multiplier bias feeds both branches and the amplifier, and a
+two-op-amp instrumentation amplifier with a gain of 3 subtracts the two
+collectors and drives OUT.
+
+The block diagram shows the signal path.
+
+.. code-block:: text
+
+           Cc       BASED
+    RFIN ──┬──┤├─────┬──── Qdet x16 ─── COLD ─────────► A2 (1 + R4/R3) ──► OUT ── 2 pF
+           Rt        RB                 RL ∥ PMOS, Ch          ▲ Vo1
+           ┴         │                                         │
+    PD ──► bias ─── IREF ── Qmirror x16 (diode), CBB           │
+            │        │                                         │
+            │        RB     BASER                              │
+            │  ┌─┤├──┴──── Qrep x16 ─── COLR ─────────► A1 (1 + R2/R1) ◄── VREF
+            │  Rt  Cc                   RL ∥ PMOS, Ch
+            │  ┴   (dummy port)
+            └─ NBIAS ─► A1, A2
+
+The top cell ``labsqd`` has six ports, listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - RFIN
+     - input
+     - 61.5 GHz tone from the coupler tap, terminated on chip in rppd
+   * - VREF
+     - input
+     - output reference
+   * - PD
+     - input
+     - power-down, active high, CMOS level to VDD
+   * - OUT
+     - output
+     - VREF plus offset at zero input, falling with power, VDD in power-down
+   * - VDD
+     - supply
+     - positive supply
+   * - VSS
+     - ground
+     - substrate and RF ground
+
+2 Operating conditions
+======================
+
+The detector is specified over the conditions in the table. Five corners
+bound them: typ (tt, typical passives and HBT, 1.20 V, 27 C), slow_hot (ss,
+wcs, 1.08 V, 85 C), slow_cold (ss, wcs, 1.08 V, -20 C), fast_cold (ff, bcs,
+1.08 V, -20 C) and fast_hot (ff, bcs, 1.32 V, 85 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - min
+     - typ
+     - max
+     - unit
+   * - supply VDD
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - junction temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - VREF, from a source of 100 ohm or less
+     - 0.88
+     - 0.89
+     - 0.90
+     - V
+   * - RF frequency
+     -
+     - 61.5
+     -
+     - GHz
+   * - RF source impedance
+     -
+     - 50
+     -
+     - ohm
+   * - available RF power, specified range
+     - -40
+     -
+     - -15
+     - dBm
+   * - OUT load capacitance
+     -
+     - 2
+     -
+     - pF
+
+3 Electrical characteristics
+============================
+
+3.1 Sources of the figures
+   Every figure below names its source. Extracted means the drawn core and
+   input pair as extracted (capacitance only), with the bias and the rest of
+   the amplifier as schematics and estimated wire loads on their nets.
+   signoff labels such a run "on the schematic", because the bias is not
+   drawn. Model means the Verilator model with its parameters fitted at that
+   corner. Unless a figure names another run, it comes from the CI run on
+   commit c5bfcce (``bash .ci/run``, which runs ``signoff run
+   signoff/labsqd.toml``), at VREF 0.89 V with 2 pF on OUT. NEP figures are
+   estimates from ``.noise`` at zero input, divided by the responsivity at
+   -30 dBm.
+
+3.2 Characteristics over the corners
+   The table gives each figure at the typical corner and its least and
+   greatest value over the five corners of section 2. A figure that the
+   specification bounds is marked with its limit.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 10 10 10 10 12 14
+
+      * - characteristic
+        - min
+        - typ
+        - max
+        - unit
+        - limit
+        - source
+      * - responsivity at -30 dBm, staircase from zero input
+        - 6654
+        - 11054
+        - 17737
+        - V/W
+        - at least 4000
+        - extracted
+      * - responsivity at -30 dBm, after power-down release
+        - 6605
+        - 11034
+        - 17729
+        - V/W
+        - at least 4000
+        - extracted
+      * - NEP at 1 MHz, estimate
+        - 7.5
+        - 12.6
+        - 22.7
+        - pW/rtHz
+        - at most 80
+        - extracted
+      * - NEP at 10 kHz, estimate
+        - 15.8
+        - 28.8
+        - 56.1
+        - pW/rtHz
+        - at most 150, stretch
+        - extracted
+      * - local slope, -40 to -28 dBm
+        - 1.000
+        - 1.001 to 1.004
+        - 1.007
+        - dB/dB
+        - 0.3 to 1.3
+        - extracted
+      * - local slope, -28 to -15 dBm
+        - 0.840
+        - 1.005 to 1.035
+        - 1.120
+        - dB/dB
+        - 0.3 to 1.3
+        - extracted
+      * - least output step of 1 dB, -40 to -28 dBm
+        - 172
+        - 286
+        -
+        - uV
+        - at least 0
+        - extracted
+      * - least output step of 1 dB, -28 to -15 dBm
+        - 2735
+        - 4568
+        -
+        - uV
+        - at least 0
+        - extracted
+      * - OUT at zero input, no mismatch
+        - 0.8890
+        - 0.8925
+        - 0.8962
+        - V
+        -
+        - extracted
+      * - zero-input drift, -20 to 85 C, referred to input
+        - 0.034
+        - 0.088
+        - 0.190
+        - uW
+        - at most 1
+        - extracted
+      * - zero-input drift, worst of 20 mismatch samples at typ
+        -
+        - 0.216
+        -
+        - uW
+        - at most 1
+        - extracted
+      * - phase margin of A1 and A2 with 2 pF, the lesser
+        - 65.9
+        - 81.9
+        -
+        - deg
+        - at least 55
+        - extracted
+      * - bias start-up, the slower of a VDD ramp and a PD release
+        -
+        - 1.43
+        - 1.53
+        - us
+        - at most 5
+        - extracted
+      * - supply power at zero input
+        - 0.394
+        - 0.533
+        - 0.715
+        - mW
+        - at most 0.8 at typ
+        - extracted
+      * - slow time constant of OUT after a step, fitted tail
+        - 9.6
+        - 12.8
+        - 18.4
+        - ns
+        -
+        - extracted
+      * - hold pole at zero input
+        - 51.0
+        - 58.5
+        -
+        - MHz
+        - at least 10
+        - model fit, typ and slow_hot
+      * - model error from -40 to -15 dBm, against the transistors
+        -
+        - 0.096
+        - 0.108
+        - dB
+        - at most 0.5
+        - model, typ and slow_hot
+      * - responsivity at -30 dBm of the model
+        - 6526
+        - 11058
+        -
+        - V/W
+        - at least 4000, own row
+        - model, typ and slow_hot
+      * - output settling to 1% after a step to -30 dBm
+        -
+        - 40.5
+        - 73.6
+        - ns
+        -
+        - model, typ and slow_hot
+
+   The hold pole, the model error and the model's responsivity are taken at
+   typ and slow_hot only, the corners where the model is compared with the
+   transistors. ``make curves`` gives the hold pole and the model's other
+   figures at all five corners (section 4.5). The drift over 20 mismatch
+   samples at the other four corners is recorded in
+   ``doc/design_checks.rst`` section 3, worst 0.73 uW at fast_hot. The
+   zero-input output has a mismatch sigma of 21 to 28 mV over the corners.
+
+3.3 Figures at each corner
+   The table gives each locked row's figure at each corner, from the same
+   run.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 12 10 10 10 10 10
+
+      * - row
+        - limit
+        - typ
+        - slow_hot
+        - slow_cold
+        - fast_cold
+        - fast_hot
+      * - ``main_typ``, ``main``: responsivity after power-down release (V/W)
+        - at least 4000
+        - 11034
+        - 6605
+        - 13002
+        - 17729
+        - 8271
+      * - ``responsivity``: responsivity at -30 dBm, staircase (V/W)
+        - at least 4000
+        - 11054
+        - 6654
+        - 13038
+        - 17737
+        - 8283
+      * - ``nep``: NEP at 1 MHz, estimate (pW/rtHz)
+        - at most 80
+        - 12.6
+        - 22.7
+        - 10.6
+        - 7.5
+        - 16.1
+      * - ``range_low_slope_min``: least slope, -40 to -28 dBm (dB/dB)
+        - at least 0.3
+        - 1.001
+        - 1.000
+        - 1.001
+        - 1.001
+        - 1.000
+      * - ``range_low_slope_max``: greatest slope, -40 to -28 dBm (dB/dB)
+        - at most 1.3
+        - 1.004
+        - 1.002
+        - 1.006
+        - 1.007
+        - 1.002
+      * - ``range_low_monotonic``: least step, -40 to -28 dBm (uV)
+        - at least 0
+        - 286
+        - 172
+        - 336
+        - 458
+        - 215
+      * - ``range_high_slope_min``: least slope, -28 to -15 dBm (dB/dB)
+        - at least 0.3
+        - 1.005
+        - 1.003
+        - 1.008
+        - 0.840
+        - 0.958
+      * - ``range_high_slope_max``: greatest slope, -28 to -15 dBm (dB/dB)
+        - at most 1.3
+        - 1.035
+        - 1.038
+        - 1.120
+        - 1.021
+        - 1.000
+      * - ``range_high_monotonic``: least step, -28 to -15 dBm (uV)
+        - at least 0
+        - 4568
+        - 2735
+        - 5410
+        - 7360
+        - 3394
+      * - ``drift``: zero-input drift, -20 to 85 C (uW)
+        - at most 1
+        - 0.088
+        - 0.034
+        - 0.034
+        - 0.041
+        - 0.190
+      * - ``drift_mc``: worst of 20 mismatch samples (uW)
+        - at most 1
+        - 0.216
+        -
+        -
+        -
+        -
+      * - ``phase_margin``: lesser of A1 and A2 with 2 pF (deg)
+        - at least 55
+        - 81.9
+        - 92.6
+        - 74.2
+        - 65.9
+        - 83.1
+      * - ``startup``: slower of the two sequences (us)
+        - at most 5
+        - 1.43
+        - 1.26
+        - 1.52
+        - 1.24
+        - 1.53
+      * - ``power``: supply power at zero input (mW)
+        - at most 0.8
+        - 0.533
+        -
+        -
+        -
+        -
+      * - ``model``: model error, -40 to -15 dBm (dB)
+        - at most 0.5
+        - 0.096
+        - 0.108
+        -
+        -
+        -
+
+   The drift bench sets its own temperatures, so slow_hot and slow_cold
+   give the same drift. The stretch window from -28 to -10 dBm is not met
+   at typ, slow_cold and fast_cold, where OUT reaches its lower limit before
+   -10 dBm. Its least slope there is -0.023, 0.024 and 0.002 dB/dB, and at
+   typ the step from -11 to -10 dBm goes the wrong way by 4.3 mV. From -45
+   to -28 dBm the stretch window is met at every corner.
+
+4 Typical characteristics
+=========================
+
+The curves below come from the model (``model/labsqd.sv``), fitted at each
+corner from block simulations of the extracted core and pair and the
+schematic bias and amplifier. They were made by ``make curves`` and ``make
+datasheet`` on commit c5bfcce. Each corner is shown at its own
+temperature. The model agrees with the transistors within 0.5 dB from -40 to
+-15 dBm at typ and slow_hot. Above -12 dBm its load is an extrapolation
+(section 7).
+
+4.1 Transfer
+   OUT against available input power from -50 to 0 dBm, in 0.25 dB steps.
+   OUT reaches its lower limit between -12.25 and -8.75 dBm. The model holds
+   OUT at the lowest value that its DC sweep of the load reached. At
+   fast_hot and fast_cold that sweep ends before the amplifier's lower
+   limit, so their flat tops at 0.17 V and 0.11 V are the model's and not
+   the circuit's.
+
+   .. image:: datasheet_transfer.png
+
+4.2 Local slope
+   The local slope is the derivative of 10 log10 of OUT's change from its
+   zero-input value against input power. The shaded band is 0.3 to 1.3.
+
+   .. image:: datasheet_slope.png
+
+4.3 Noise-equivalent power
+   The NEP is the model's output noise density, white with a 1/f corner as
+   ``.noise`` gives it, divided by its responsivity at -30 dBm. It is an
+   estimate, because ``.noise`` holds no carrier.
+
+   .. image:: datasheet_nep.png
+
+4.4 Zero-input output against temperature
+   OUT at zero input at -20, 27 and 85 C for each corner's process and
+   supply, without mismatch. slow_hot and slow_cold share their process and
+   supply, so their lines lie on each other. Mismatch adds the offset of
+   section 3, whose drift section 3 also gives.
+
+   .. image:: datasheet_zero.png
+
+4.5 Model figures at each corner
+   The table gives the model's figures at each corner and its own
+   temperature, from the same runs of ``make curves``. The drift is the
+   spread of the zero-input output over -20, 27 and 85 C divided by the
+   smaller responsivity of the two ends, without mismatch. The amplifier
+   pole is the 3 dB point of OUT over COLD. That response has a shelf at
+   about two thirds of its gain, so at fast_cold the 3 dB point lies past
+   the shelf, and the settling time there is short of the circuit's.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - responsivity at -30 dBm (V/W)
+        - NEP at 1 MHz (pW/rtHz)
+        - NEP at 10 kHz (pW/rtHz)
+        - hold pole (MHz)
+        - amplifier pole (MHz)
+        - settling to 1% (ns)
+        - drift (uW)
+      * - typ
+        - 11058
+        - 12.5
+        - 28.8
+        - 58.5
+        - 19.7
+        - 40.5
+        - 0.088
+      * - slow_hot
+        - 6526
+        - 23.0
+        - 56.8
+        - 50.9
+        - 10.5
+        - 73.6
+        - 0.034
+      * - slow_cold
+        - 13056
+        - 10.6
+        - 22.7
+        - 52.7
+        - 15.8
+        - 50.1
+        - 0.034
+      * - fast_cold
+        - 17851
+        - 7.5
+        - 15.6
+        - 68.2
+        - 78.4
+        - 14.6
+        - 0.041
+      * - fast_hot
+        - 8281
+        - 16.1
+        - 41.9
+        - 72.8
+        - 23.7
+        - 33.6
+        - 0.190
+
+4.6 Layout
+   The core measures 120.2 um by 146.0 um and the input pair 30.4 um by
+   5.5 um. Both are drawn by ``make layout``.
+
+   .. image:: core_layout.png
+
+   .. image:: pair_layout.png
+
+5 RF port, power-down and overload
+==================================
+
+5.1 Return loss and base drive
+   The port is capacitive, so it is not matched to 50 ohm. The table gives
+   the return loss at RFIN and the base drive, the detector base voltage
+   squared over the matched port voltage squared, at 61.5 GHz on the
+   extracted core and pair (``make port`` on commit ec10148).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - return loss (dB)
+        - base drive
+      * - typ
+        - 2.61
+        - 0.482
+      * - slow_hot
+        - 2.37
+        - 0.444
+      * - fast_cold
+        - 2.97
+        - 0.515
+
+5.2 Power-down
+   PD high turns off the bias, both rectifier branches and both op-amps, and
+   pulls OUT to VDD. The gain network still passes current between OUT and
+   VREF. After PD is released the bias starts within the time given in
+   section 3, and OUT returns to its zero-input value.
+
+   The table gives the figures of power-down from the same CI run as
+   section 3.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - min
+        - typ
+        - max
+        - unit
+      * - supply current in power-down, gain network included
+        - 5.7
+        - 10.3
+        - 16.6
+        - uA
+      * - OUT below VDD in power-down
+        -
+        - 0.08
+        - 0.14
+        - mV
+      * - bias start-up after PD release
+        - 1.07
+        - 1.43
+        - 1.52
+        - us
+      * - OUT after release against the zero-input operating point
+        -
+        - 1.2
+        - 2.4
+        - uV
+
+5.3 Overload and recovery
+   A 0 dBm burst drives OUT further down, with no reversal, and the
+   collector arrays saturate. The table gives OUT at the end of a 40 ns
+   burst and the time after it until OUT stays within 10% of the -30 dBm
+   change of its zero-input value, on the extracted core and pair of commit
+   4ecb825 (``make overload``, recorded in ``doc/design_checks.rst`` section
+   5). At slow_hot OUT had not returned when the record ended.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - OUT at the end of the burst (V)
+        - recovery (ns)
+      * - typ
+        - 0.254
+        - 99
+      * - slow_hot
+        - 0.369
+        - more than 139
+      * - slow_cold
+        - 0.242
+        - 116
+      * - fast_cold
+        - 0.084
+        - 70
+      * - fast_hot
+        - 0.245
+        - 87
+
+6 Integration notes
+===================
+
+6.1 VREF
+   OUT sits at VREF plus the offset at zero input and falls with power, so
+   VREF sets the top of the output swing. VREF must stay within 0.88 to
+   0.90 V. At its top and 1.08 V the zero-input output over mismatch comes
+   within 116 mV of VDD at fast_cold (``doc/design_checks.rst`` section 4).
+   VREF feeds the first op-amp's gain network, about 30 kOhm to that
+   op-amp's output, and carries about 5 uA. Its source must be 100 ohm or
+   less. The replica branch cancels the detector's quiescent level, so the
+   systematic offset is a few millivolts. The mismatch offset of section 3
+   is not trimmed in the IP.
+
+6.2 Output load
+   OUT drives the next stage's 2 pF sampling input. Each op-amp is stable
+   with that load at every corner (section 3). No larger load was
+   simulated. The output settles with the slow time constant of section 3,
+   so a sample taken 100 ns after a level change reads within 1% of the
+   change at every corner.
+
+6.3 Power-down
+   PD is a CMOS input referred to VDD and VSS. The bias starts both when
+   VDD ramps with PD low and when PD is released with VDD up. OUT sits at
+   VDD in power-down, above its zero-input level, so a reading taken in
+   power-down cannot be mistaken for a power level.
+
+7 Behavioural model
+===================
+
+``model/labsqd.sv`` is a real-number SystemVerilog model for system
+simulation in Verilator 5.046 or any simulator with real ports. Its ports
+are ``rf_dbm`` (available power in dBm, below -150 for no tone), ``vref``,
+``vdd``, ``pd`` and ``out``. It reads the parameters of one corner from the
+file named by the plusarg ``+params=``, one name and value a line, which the
+model bench writes as ``model.params`` in its run folder. The transfer, the
+noise density (function ``noise_density``) and the settling through the
+hold and amplifier poles are described in ``doc/design_notes.rst`` section
+9. The model does not carry mismatch, start-up, overload recovery or
+behaviour above VDD - 0.1 V at OUT. Above -12 dBm its load is an
+extrapolation of the fit.

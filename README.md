@@ -58,43 +58,22 @@ The top cell `labsqd` has six ports.
 
 ## 3 Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of
-commit 4e32470, which ran `signoff run signoff/labsqd.toml` and `signoff run
-signoff/labsqd_layout.toml`. The core and the input pair were simulated as
-their extracted layouts (capacitance only, with parallel MOS fingers merged),
-and the bias and the rest of the amplifier as schematics. signoff labels such
-a run "on the schematic", because the bias is not drawn. The commits after it
-change the documents only. The table gives each locked row's figure at each
-corner.
+The datasheet, `doc/datasheet.rst`, gives every figure of the detector with
+its corner, its source (extracted layout, schematic or model) and the run
+that made it. Its figures come from one run of `bash .ci/run` on a clean
+clone of commit c5bfcce, which ran `signoff run signoff/labsqd.toml` and
+`signoff run signoff/labsqd_layout.toml`, and from the model records of
+`make curves`.
 
-| row | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot |
-|-----|-------|-----|----------|-----------|-----------|----------|
-| main: responsivity from power-down release (V/W) | >= 4000 | 11034 | 6605 | 13002 | 17729 | 8271 |
-| responsivity at -30 dBm, staircase (V/W) | >= 4000 | 11054 | 6654 | 13038 | 17737 | 8283 |
-| NEP at 1 MHz, estimate from .noise (pW/rtHz) | <= 80 | 12.6 | 22.7 | 10.6 | 7.5 | 16.2 |
-| least slope, -40 to -28 dBm (dB/dB) | >= 0.3 | 1.001 | 1.000 | 1.001 | 1.001 | 1.000 |
-| greatest slope, -40 to -28 dBm (dB/dB) | <= 1.3 | 1.004 | 1.002 | 1.006 | 1.007 | 1.002 |
-| least step, -40 to -28 dBm (uV) | >= 0 | 286 | 172 | 337 | 458 | 215 |
-| least slope, -28 to -15 dBm (dB/dB) | >= 0.3 | 1.005 | 1.003 | 1.008 | 0.840 | 0.958 |
-| greatest slope, -28 to -15 dBm (dB/dB) | <= 1.3 | 1.035 | 1.038 | 1.120 | 1.021 | 1.000 |
-| least step, -28 to -15 dBm (uV) | >= 0 | 4568 | 2735 | 5410 | 7360 | 3394 |
-| zero-input drift, -20 to 85 C (uW) | <= 1 | 0.088 | 0.034 | 0.034 | 0.041 | 0.190 |
-| zero-input drift, worst of 20 mismatch samples at typ (uW) | <= 1 | 0.216 | | | | |
-| least phase margin of A1 and A2 with 2 pF (deg) | >= 55 | 81.9 | 92.6 | 74.2 | 65.9 | 83.1 |
-| bias start-up, worse of the two sequences (us) | <= 5 | 1.43 | 1.26 | 1.52 | 1.24 | 1.53 |
-| supply power at zero input (mW) | <= 0.8 | 0.533 | | | | |
-| model error against the transistors (dB) | <= 0.5 | not built | not built | | | |
-
-That run ends SIGNOFF OPEN on the models configuration. Every binding row is
-met at every corner but the model row, which is open with the model itself
-on the pending list. The analog configuration of the drawn cells ends
-SIGNOFF PASS: DRC has no error, LVS matches both cells, and the planted
-layout fault is caught by LVS. The planted start-up fault is caught by row
-`startup`. The whole run took 18 min 54 s of wall time on eight cores and
-121.4 CPU-min of user plus system time, within the 180 CPU-min that CI may
-spend on a two-core machine. An earlier run on commit 4ecb825, whose
-circuits, benches and configurations are the same, gave the same figures in
-133.3 CPU-min.
+In that run both configurations ended SIGNOFF PASS. In the models
+configuration every binding row is met at every corner, the model's
+agreement included (0.096 dB at typ and 0.108 dB at slow_hot against
+0.5 dB). The planted start-up fault is caught by row `startup`, and the
+planted gain-resistor fault by own row `model_responsivity` at slow_hot. In
+the analog configuration of the drawn cells DRC has no error, LVS matches
+both cells, and the planted layout fault is caught by LVS. The pending list
+holds the two unmet stretch rows, the missed chain check and the CPU
+budget of CI, which signoff does not judge.
 
 The project's own rows hold at every corner of the same run. The table
 gives their figures.
@@ -103,33 +82,31 @@ gives their figures.
 |-----|-------|--------|
 | `a1_rail`: first op-amp output below VDD, slow_cold at 1.32 V and VREF 0.88 V, worst of 20 samples (mV) | >= 50 | 71.4 |
 | `release_error`: OUT after power-down release against the operating point of the carrier window, worst corner (uV) | <= 40 | 2.4 |
+| `hold_pole`: pole of the detector collector at zero input, typ and slow_hot (MHz) | >= 10 | 58.5, 51.0 |
+| `model_responsivity`: responsivity of the model at -30 dBm, typ and slow_hot (V/W) | >= 4000 | 11058, 6526 |
 | `core_responsivity`: collector responsivity of the extracted core alone at -30 dBm, worst corner (V/W) | >= 1334 | 2456 |
 | `pair_gate`: input capacitance of the extracted pair at 1 MHz, worst corner (fF) | <= 300 | 128.9 |
 
-Of the stretch rows, the slope window from -45 to -28 dBm holds at every
-corner (1.000 to 1.007 dB/dB), and the NEP at 10 kHz is 15.8 to 56.1
-pW/rtHz against 150. From -28 to -10 dBm the least slope is 0.97 at
-slow_hot and 0.91 at fast_hot, but -0.023 at typ, 0.024 at slow_cold and
-0.002 at fast_cold, because OUT reaches its lower rail before -10 dBm there.
-At typ the step from -11 to -10 dBm then goes the wrong way by 4.3 mV. Both
-rows stay on the pending list, with three load attempts recorded in
-`doc/design_notes.rst` section 7.
+The run took 70 min 54 s of wall time on eight cores and 347.9 CPU-min of
+user plus system time, printed by `.ci/run`. That is above the 180 CPU-min
+that CI may spend on a two-core machine. The host of that run is an
+eight-core Xeon at 2.0 GHz that runs the same benches 1.9 to 2.4 times
+slower than the host of the earlier runs, where the run before the model
+took 121.4 CPU-min. The miss stands on the pending list as
+`ci_cpu_budget`, with each bench's time in `doc/design_notes.rst` section
+6.6.
 
 The design checks outside CI are recorded in `doc/design_checks.rst`: the
 RF port, drift over 20 samples at every corner (worst 0.73 uW at fast_hot),
 the output window over 20 samples at both cold corners, the noise
-contributions, the crossed corners and the overload burst. The load trade,
-the chain check and the CPU time of each bench are in
-`doc/design_notes.rst`.
+contributions, the crossed corners, the overload burst and the model curves.
+The load trade, the chain check, the model's fits and the CPU time of each
+bench are in `doc/design_notes.rst`.
 
 The figure below is the transfer at the typical corner on the extracted
 core and pair, made by the main job (`make`) on commit 4ecb825.
 
 ![transfer at the typical corner](doc/transfer_typ.png)
-
-The layouts of the core (120.2 um by 146.0 um) and of the input pair
-(30.4 um by 5.5 um) are drawn by `make layout` and pictured in
-`doc/core_layout.png` and `doc/pair_layout.png` by `layout/picture.py`.
 
 ## 4 Set-up
 
@@ -139,7 +116,7 @@ the project's root.
 | command | what it does |
 |---------|--------------|
 | `bash .ci/run` | installs the packages, then passes the tests (`make test`): pytest on the measurement package, the layouts and their extraction, and `signoff run` on each configuration in `signoff/`; it ends by printing the pending list and its own CPU time |
-| `make` | the main job: draws and extracts the core and the pair, runs both transfer staircases at the typical corner, and plots them to `doc/transfer_typ.png`; it took 8 min 30 s of wall time and 15 CPU-min on this machine, because the two staircases run side by side |
+| `make` | the main job: draws and extracts the core and the pair, runs both transfer staircases at the typical corner, and plots them to `doc/transfer_typ.png`; it took 8 min 30 s of wall time and 15 CPU-min on the host of the earlier runs, because the two staircases run side by side |
 
 Both build the Python environment in `build/venv` from `requirements.txt`
 when it is missing, and every make target that runs a bench does the same.
