@@ -71,7 +71,6 @@ def function(folder):
     if time[-1] - time[again[0]] >= SETTLE_WINDOW:
         pulled = mean_over(time, release["out"], time[-1] - SETTLE_WINDOW, time[-1])
         figures["out_pd_v"] = pulled
-        figures["idd_pd_ua"] = mean_over(time, release["idd"], time[-1] - SETTLE_WINDOW, time[-1]) * 1e6
         figures["vdd_minus_out_pd_mv"] = (float(release["vdd"][-1]) - pulled) * 1e3
     return figures
 

@@ -64,4 +64,3 @@ def run(deck, folder, header, netlist, outputs, minutes):
         target = os.path.join(folder, name)
         if not os.path.exists(target) or os.path.getsize(target) == 0:
             raise MeasureError(f"{deck} wrote no {name}, see {log}")
-    return [os.path.join(folder, name) for name in outputs]

@@ -8,6 +8,7 @@ import math
 import numpy as np
 
 from measure import MeasureError
+from measure.staircase import power_watt
 
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
@@ -109,7 +110,7 @@ def rectifier(dbm, current, rs, nf, temp_c):
     current = np.asarray(current, dtype=float)
     if len(dbm) < 3 or np.any(current <= 0.0):
         raise MeasureError("the rectifier levels are too few or hold no rectified current")
-    power = 10.0 ** ((dbm - 30.0) / 10.0)
+    power = power_watt(dbm)
     unit = nf * thermal_voltage(temp_c)
 
     def solve(eta):

@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
+from measure.staircase import power_watt
 from model import bench, fit
 
 TEMP_C = 27.0
@@ -30,7 +31,7 @@ def load_sweep(rl, g, n, top=60e-6):
 
 
 def rectified(dbm, ic, eta):
-    power = 10.0 ** ((np.asarray(dbm) - 30.0) / 10.0)
+    power = power_watt(np.asarray(dbm))
     x = np.sqrt(2.0 * eta * RS * power) / (NF * fit.thermal_voltage(TEMP_C))
     return ic * (fit.bessel_i0(x) - 1.0)
 
