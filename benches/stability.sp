@@ -16,13 +16,13 @@
 * Each copy has its own bias cell, so the injected signal cannot reach
 * the other copies through a shared NBIAS. IREF drives no mirror here and is
 * tied to VDD.
-XBIAS VSS  VDD  NBIAS VDD VSS bias
+XBIAS VSS  PDB  VDD  NBIAS VDD VSS bias
 
-XA1   COLR FB1  O1A  NBIAS VSS VDD VSS opamp
+XA1   COLR FB1  O1A  NBIAS PDB VDD VSS opamp
 XR1A  VREF R1M  VSS  rppd w={gain_unit_w} l={gain_unit_l}
 XR1B  R1M  FB1  VSS  rppd w={gain_unit_w} l={gain_unit_l}
 XR2   FB1  O1B  VSS  rppd w={gain_unit_w} l={gain_unit_l}
-XA2   COLD FB2  O2A  NBIAS VSS VDD VSS opamp
+XA2   COLD FB2  O2A  NBIAS PDB VDD VSS opamp
 XR3   O1B  FB2  VSS  rppd w={gain_unit_w} l={gain_unit_l}
 XR4A  FB2  R4M  VSS  rppd w={gain_unit_w} l={gain_unit_l}
 XR4B  R4M  O2B  VSS  rppd w={gain_unit_w} l={gain_unit_l}
@@ -78,7 +78,11 @@ let loop_a1 = (tv1 * ti1 - 1) / (tv1 + ti1 + 2)
 let tv2 = -v(v2a) / v(v2b)
 let ti2 = i(vpa2) / i(vpb2)
 let loop_a2 = (tv2 * ti2 - 1) / (tv2 + ti2 + 2)
-write stability.raw loop_a1 loop_a2
+
+* open-loop gain of each op-amp with its own loads, output over input difference
+let gain_a1 = -v(v1a) / v(xv1.fb1)
+let gain_a2 = -v(v2a) / v(xv2.fb2)
+write stability.raw loop_a1 loop_a2 gain_a1 gain_a2
 .endc
 
 .end

@@ -6,8 +6,9 @@
 import os
 import sys
 
-from . import MeasureError
-from .benches import BENCHES
+from . import MeasureError, amplifier, benches
+
+BENCHES = {**benches.BENCHES, **amplifier.BENCHES}
 
 
 def main(arguments):

@@ -4,7 +4,7 @@
 * -----------------------------------------------------------------------------
 * Junctions: as = ad = w*0.29u, ps = pd = 2*(w + ng*0.29u)
 
-.subckt bias PD IREF NBIAS VDD VSS
+.subckt bias PD PDB IREF NBIAS VDD VSS
 
 * -----------------------------------------------------------------------------
 * Power-down inverter

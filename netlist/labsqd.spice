@@ -6,9 +6,9 @@
 .subckt labsqd RFIN VREF PD OUT VDD VSS
 
 * blocks
-XBIAS  PD IREF NBIAS VDD VSS                    bias
+XBIAS  PD PDB IREF NBIAS VDD VSS                bias
 XCORE  RFIN IREF COLD COLR VDD VSS              core
-XAMP   COLD COLR VREF OUT NBIAS PD VDD VSS      inamp
+XAMP   COLD COLR VREF OUT NBIAS PDB VDD VSS     inamp
 
 * estimated wire loads, removed for each block once it is drawn
 CWNB   NBIAS VSS 20f

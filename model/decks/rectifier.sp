@@ -10,7 +10,7 @@ Vsup   vdd 0 {vdd}
 Vpd    pdsource 0 0
 Rpd    pdsource pd 1k
 
-XBIAS  pd iref nbias vdd 0 bias
+XBIAS  pd pdb iref nbias vdd 0 bias
 XCORE  rfin iref cold colr vdd 0 core
 
 * Without the amplifier the collectors settle through the hold pole alone,
