@@ -8,8 +8,8 @@
 
 * input stage
 XPAIR   INP  INN   D1   D2   TAIL VSS pair
-* 4 bias units for 40 uA, weak inversion in the pair narrows the crossover spread
-XMTAIL  TAIL NBIAS VSS  VSS  sg13_lv_nmos w=8u   l=1u   ng=4  as=2.32p  ad=2.32p  ps=18.32u  pd=18.32u
+* 6 bias units for 60 uA
+XMTAIL  TAIL NBIAS VSS  VSS  sg13_lv_nmos w=12u  l=1u   ng=6  as=3.48p  ad=3.48p  ps=27.48u  pd=27.48u
 * wide for weak inversion, keeps the pair drains high at 1.08 V
 XMLOAD1 D1   D2    VDD  VDD  sg13_lv_pmos w=40u  l=1u   ng=8  as=11.6p  ad=11.6p  ps=84.64u  pd=84.64u
 XMLOAD2 D2   D2    VDD  VDD  sg13_lv_pmos w=40u  l=1u   ng=8  as=11.6p  ad=11.6p  ps=84.64u  pd=84.64u
@@ -26,13 +26,13 @@ XMSINKB SX   SG    VSS  VSS  sg13_lv_nmos w=20u  l=1u   ng=10 as=5.8p   ad=5.8p 
 * The sink gate follows the first-stage output through CB and rests at NBIAS
 * through RB, so a falling step turns the sink hard on. RB and CB hold the
 * drive for about 150 ns, longer than the largest step.
-XCB     D1   SG    cap_cmim     w=20u  l=20u
+XCB     D1   SG    cap_cmim     w=40u  l=40u
 XRB     NBIAS SG   VSS rppd     w=0.5u l=200u
 
 * compensation
-* zero resistor about 6.3 kOhm, Miller cap about 0.45 pF
+* zero resistor about 6.3 kOhm, Miller cap about 0.65 pF
 XRZ     D1   CZ    VSS rppd     w=1u   l=24u
-XCC     CZ   OUT   cap_cmim     w=17u  l=17u
+XCC     CZ   OUT   cap_cmim     w=21u  l=21u
 
 * power-down
 * The first-stage output is pulled to VDD and NBIAS to VSS by the bias cell,
