@@ -4,7 +4,7 @@
 * -----------------------------------------------------------------------------
 * Junction areas: as = ad = w*0.29u, ps = pd = 2*w + ng*0.58u.
 
-.subckt opamp INP INN OUT NBIAS PDB VDD VSS
+.subckt opamp INP INN OUT NBIAS PDB VDD VSS miller=21u
 
 * input stage
 XPAIR   INP  INN   D1   D2   TAIL VSS pair
@@ -32,7 +32,7 @@ XRB     NBIAS SG   VSS rppd     w=0.5u l=200u
 * compensation
 * zero resistor about 6.3 kOhm, Miller cap about 0.65 pF
 XRZ     D1   CZ    VSS rppd     w=1u   l=24u
-XCC     CZ   OUT   cap_cmim     w=21u  l=21u
+XCC     CZ   OUT   cap_cmim     w={miller} l={miller}
 
 * power-down
 * The first-stage output is pulled to VDD and NBIAS to VSS by the bias cell,
