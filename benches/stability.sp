@@ -22,10 +22,12 @@ XA1   COLR FB1  O1A  NBIAS PDB VDD VSS opamp miller={miller_a1} tail_units={tail
 XR1A  VREF R1M  VSS  rppd w={gain_unit_w} l={gain_unit_l}
 XR1B  R1M  FB1  VSS  rppd w={gain_unit_w} l={gain_unit_l}
 XR2   FB1  O1B  VSS  rppd w={gain_unit_w} l={gain_unit_l}
+XC2   FB1  O1B       cap_cmim w={lead_a1} l={lead_a1}
 XA2   COLD FB2  O2A  NBIAS PDB VDD VSS opamp miller={miller_a2} tail_units={tail_a2} sink_units={sink_a2}
 XR3   O1B  FB2  VSS  rppd w={gain_unit_w} l={gain_unit_l}
 XR4A  FB2  R4M  VSS  rppd w={gain_unit_w} l={gain_unit_l}
 XR4B  R4M  O2B  VSS  rppd w={gain_unit_w} l={gain_unit_l}
+XC4   FB2  O2B       cap_cmim w={lead_a2} l={lead_a2}
 CLOAD O2B  VSS  2p
 .ends loops
 
