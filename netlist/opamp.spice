@@ -3,23 +3,26 @@
 * Two-stage Miller op-amp with class-AB output
 * -----------------------------------------------------------------------------
 * Junction areas: as = ad = w*0.29u, ps = pd = 2*w + ng*0.58u.
-* The tail takes tail_units bias units of 2 um by 1 um at 10 uA each. The sink
-* takes sink_units fingers of 4 um over 1 um, an even count.
+* The tail takes tail_units bias units of about 10 uA each, self-cascoded as
+* 8 um over 2.5 um by 1 um. The sink takes sink_units fingers of 4 um over
+* 1 um, an even count.
 
 .subckt opamp INP INN OUT NBIAS PDB VDD VSS miller=24u tail_units=9 sink_units=30
 
 * input stage
 XPAIR   INP   INN   D1   D2   TAIL VSS pair
-XMTAIL  TAIL  NBIAS VSS  VSS  sg13_lv_nmos w={2u*tail_units} l=1u ng={tail_units}
-+       as={0.58p*tail_units} ad={0.58p*tail_units} ps={4.58u*tail_units} pd={4.58u*tail_units}
+XMTAIL  TAIL  NBIAS TX   VSS  sg13_lv_nmos w={8u*tail_units} l=1u ng={2*tail_units}
++       as={2.32p*tail_units} ad={2.32p*tail_units} ps={17.16u*tail_units} pd={17.16u*tail_units}
+XMTAILB TX    NBIAS VSS  VSS  sg13_lv_nmos w={2.5u*tail_units} l=1u ng={tail_units}
++       as={0.725p*tail_units} ad={0.725p*tail_units} ps={5.58u*tail_units} pd={5.58u*tail_units}
 * wide for weak inversion, keeps the pair drains high at 1.08 V
 XMLOAD1 D1    D2    VDD  VDD  sg13_lv_pmos w=140u  l=1u    ng=28 as=40.6p  ad=40.6p  ps=296.24u pd=296.24u
 XMLOAD2 D2    D2    VDD  VDD  sg13_lv_pmos w=140u  l=1u    ng=28 as=40.6p  ad=40.6p  ps=296.24u pd=296.24u
 
 * output stage
-* W/L of 480 still sources the load within 50 mV of VDD, and the short
-* length keeps its gate small against the Miller capacitor
-XMOUT   OUT   D1    VDD  VDD  sg13_lv_pmos w=168u  l=0.35u ng=42 as=48.72p ad=48.72p ps=360.36u pd=360.36u
+* W/L of 480 still sources the load within 50 mV of VDD. The 0.7 um length
+* doubles its output resistance against 0.35 um at a modest gate area.
+XMOUT   OUT   D1    VDD  VDD  sg13_lv_pmos w=336u  l=0.7u  ng=48 as=97.44p ad=97.44p ps=699.84u pd=699.84u
 * Self-cascoded sink: the lower device runs in triode and raises the output
 * resistance about fourfold, which a plain NMOS of any length does not reach.
 XMSINK  OUT   SG    SX   VSS  sg13_lv_nmos w={4u*sink_units} l=1u ng={sink_units}
