@@ -19,6 +19,17 @@ SUPPLY_HIGH      = 1.32
 SUPPLY_TOLERANCE = 0.005      # V
 REJECTION_POINTS = (("1k", 1e3), ("1m", 1e6), ("10m", 1e7))
 
+# Responsivity at -30 dBm of each corner, which converts the zero's shift at
+# OUT to watts at the input. The figures are those of make curves on commit
+# fcb9fbb, whose core and gain ratio this amplifier keeps.
+RESPONSIVITY = {
+    "typ":       11058.0,
+    "slow_hot":  6526.0,
+    "slow_cold": 13056.0,
+    "fast_hot":  8281.0,
+    "fast_cold": 17851.0,
+}
+
 
 # ---------------------------------------------------------------- stability
 def open_loop_gain_db(frequency, gain):
@@ -131,7 +142,16 @@ def rejection_db(frequency, ratio, at):
     return float(np.interp(np.log10(at), np.log10(frequency), 20.0 * np.log10(magnitude)))
 
 
-def supply(folder):
+def responsivity(corner):
+    """Output volts per input watt at one corner, for the input-referred shift of the zero."""
+    if corner not in RESPONSIVITY:
+        raise MeasureError(f"no responsivity for corner '{corner}' to refer the zero's shift to the input")
+    return RESPONSIVITY[corner]
+
+
+def supply(folder, corner=None):
+    corner = corner if corner is not None else os.environ.get("SIGNOFF_CORNER", "")
+    conversion = responsivity(corner)
     operating = rawfile.read_one(os.path.join(folder, "supply_op.raw"))
     health.check_supply(float(np.real(operating["idd"][0])))
     health.check_drop(float(np.real(operating["drop"][0])))
@@ -142,6 +162,7 @@ def supply(folder):
         "out_low_v": low,
         "out_high_v": high,
         "zero_shift_mv": abs(high - low) * 1e3,
+        "zero_shift_uw": abs(high - low) / conversion * 1e6,
     }
 
     plot = rawfile.read_one(os.path.join(folder, "supply_ac.raw"))
