@@ -32,9 +32,10 @@ XMSINKB SX    SG    VSS  VSS  sg13_lv_nmos w={1u*sink_units} l=1u ng={sink_units
 
 * class-AB drive of the sink
 * The sink gate follows the first-stage output through CB and rests at NBIAS
-* through RB, so a falling step turns the sink hard on. RB and CB hold the
-* drive for about 250 ns, far longer than a step.
-XCB     D1    SG    cap_cmim     w=50u  l=50u
+* through RB, so a falling step turns the sink hard on. CB is kept small
+* because it must recharge through RB after a power-down release, and the
+* closed loop slows that recharge about twofold.
+XCB     D1    SG    cap_cmim     w=30u  l=30u
 XRB     NBIAS SG    VSS rppd     w=0.5u l=100u
 
 * compensation
