@@ -98,6 +98,94 @@ labsqd design notes
    its phase margin is only 18 to 38 degrees, so it must not be reused that
    way.
 
+2.6 First op-amp gain collapses near VDD
+   The open-loop gain at DC fell short of 70 dB at every corner. On commit
+   06f0d7a the stability bench gave 56.2 dB at typ, 52.3 dB at slow_hot,
+   55.4 dB at slow_cold, 44.4 dB at fast_hot and 54.0 dB at fast_cold. The
+   input pair limits the first stage. Its drain sits about 0.2 V above the
+   tail, so its gm/gds is only about 21 and the first stage gives about
+   25 dB at typ. The rest must come from the output stage. A1's output sits
+   at COLR + (COLR - VREF)/2, about 0.12 V below VDD at fast_hot with VREF
+   at 0.89 V. Its output PMOS is then out of saturation with a gm/gds of 8.9
+   (operating point of the stability deck at fast_hot, commit 33dd6a4), so
+   A1 gives 43.3 dB there.
+
+   The table gives the trials, each on the stability bench with the netlist
+   of commit 33dd6a4 changed as stated, at typ, slow_hot, fast_hot and
+   fast_cold. None was kept. A longer output PMOS
+   or a smaller A1 output current buys 3 to 7 dB, and each costs its phase
+   margin at the fast corners before the gain is reached.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - gain_db typ (dB)
+        - A1 gain fast_hot (dB)
+        - least phase margin (deg)
+      * - none, commit 33dd6a4
+        - 57.8
+        - 43.3
+        - 63.5, fast_hot
+      * - output PMOS 672 um by 1.4 um in both op-amps
+        - 61.0
+        - 44.0
+        - 47.5, fast_hot
+      * - A1 sink of 8 units
+        - 62.4
+        - 48.8
+        - 58.1, fast_cold
+      * - A1 sink of 4 units
+        - 62.5
+        - 50.3
+        - 47.7, fast_cold
+      * - load PMOS twice as wide
+        - 58.2
+        - 44.3
+        - 59.7, fast_hot
+
+   A1's output headroom is fixed by the gain split and the window of
+   Section 4.2 of the plan, so 70 dB at fast_hot needs more gain in the
+   first stage than the pair's 0.2 V of drain margin allows. The gain row
+   is left unmet with its best figure.
+
+2.7 Zero moved by the supply through the op-amps' errors
+   With the tail self-cascoded and the output PMOS at 0.7 um (commit
+   33dd6a4), zero-input OUT moved 2.45 mV at typ from 1.08 to 1.32 V, against
+   3.31 mV on commit 06f0d7a (bench supply at typ). An operating point of the
+   supply deck at 1.08 and 1.32 V, with the op-amp inputs probed, splits the
+   2.45 mV into three parts of the same sign. A1's input error grows by
+   0.36 mV as its output climbs toward VDD, which is 1.07 mV at OUT. A2's
+   error falls by 0.33 mV as its output PMOS gains drain voltage, which is
+   0.98 mV at OUT. The rest, 0.40 mV, is VREF itself, moved through the 100
+   ohm reference impedance by the change of R1's current.
+
+   Gain units of twice the resistance (2 um by 456 um) cut the shift to
+   1.79 mV at typ and 2.16 mV at slow_hot. They load FB2 with more rppd
+   capacitance, which pulled A2's crossover to 12.9 MHz at slow_hot, and the
+   lead capacitors that restored it (22 um and 11 um, with 19 um across R1
+   for the 1 MHz rejection) left pole-zero pairs of about 45 ns. The step at
+   slow_hot was then still moving at 75 ns, and the change was dropped.
+
+2.8 Power-down release slowed by the class-AB coupling
+   On commit bb1263c row release_error was missed at typ, slow_hot and
+   slow_cold, with 58.7, 451.7 and 288.4 uV (bench function). The supply
+   current after release took 3.60 us to reach 1% of nominal at slow_hot
+   (bench startup), against 1.26 us on commit fcb9fbb. In power-down the
+   first-stage output is at VDD and the sink gate at VSS, so CB holds about
+   1.1 V. After release it must discharge to its operating voltage of about
+   0.4 V through RB, and the loop roughly doubles CB as seen from RB, since
+   a rising sink gate lowers the first-stage output. CB was cut from 50 um
+   to 30 um a side. The release then takes 1.41 us at slow_hot (bench
+   startup), the release error is 1.03 uV there (bench function), and the
+   step at slow_hot settles in 45.75 ns against 45.5 ns (bench step), all
+   on the netlist of commit 18f7d86.
+
+2.9 Gain-resistor fault off its context
+   The lead capacitor of commit 06f0d7a moved the lines of the second
+   op-amp's network, so tests/faults/gain_resistors_swapped.patch no longer
+   applied. Its context now carries XC4.
+
 3 Bias
 ======
 
