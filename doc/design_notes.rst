@@ -144,10 +144,10 @@ labsqd design notes
         - 44.3
         - 59.7, fast_hot
 
-   A1's output headroom is fixed by the gain split and the window of
-   Section 4.2 of the plan, so 70 dB at fast_hot needs more gain in the
-   first stage than the pair's 0.2 V of drain margin allows. The gain row
-   is left unmet with its best figure.
+   A1's output headroom is fixed by the gain split and the output window,
+   so 70 dB at fast_hot needs more gain in the first stage than the pair's
+   0.2 V of drain margin allows. The gain row is left unmet with its best
+   figure.
 
 2.7 Zero moved by the supply through the op-amps' errors
    With the tail self-cascoded and the output PMOS at 0.7 um (commit
