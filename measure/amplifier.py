@@ -20,14 +20,15 @@ SUPPLY_TOLERANCE = 0.005      # V
 REJECTION_POINTS = (("1k", 1e3), ("1m", 1e6), ("10m", 1e7))
 
 # Responsivity at -30 dBm of each corner, which converts the zero's shift at
-# OUT to watts at the input. The figures are those of make curves on commit
-# fcb9fbb, whose core and gain ratio this amplifier keeps.
+# OUT to watts at the input. The figures are those of bench function on
+# commit 18f7d86. The amplifier keeps its gain of three, so they follow the
+# core alone.
 RESPONSIVITY = {
-    "typ":       11058.0,
-    "slow_hot":  6526.0,
-    "slow_cold": 13056.0,
-    "fast_hot":  8281.0,
-    "fast_cold": 17851.0,
+    "typ":       11014.0,
+    "slow_hot":  6471.0,
+    "slow_cold": 13002.0,
+    "fast_hot":  8253.0,
+    "fast_cold": 17733.0,
 }
 
 
