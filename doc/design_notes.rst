@@ -186,6 +186,122 @@ labsqd design notes
    op-amp's network, so tests/faults/gain_resistors_swapped.patch no longer
    applied. Its context now carries XC4.
 
+2.10 Figures of the revised amplifier
+   The figures below come from single runs of each bench at each corner on
+   commit 18f7d86, with the zero's shift referred to the input by commit
+   7c0dfeb, whose netlists are the same. Each run used the extracted core and
+   pair and the schematic bias and amplifier. The gain row and the zero's
+   supply shift at slow_hot and fast_hot are not met (sections 2.6 and 2.7).
+   The power at fast_hot is above 0.8 mW, where row power does not apply.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - typ
+        - slow_hot
+        - slow_cold
+        - fast_hot
+        - fast_cold
+      * - open-loop gain, lesser op-amp (dB)
+        - 57.8
+        - 55.8
+        - 59.2
+        - 43.3
+        - 57.6
+      * - A1 / A2 open-loop gain (dB)
+        - 57.8 / 62.2
+        - 59.9 / 55.8
+        - 62.4 / 59.2
+        - 43.3 / 63.0
+        - 61.0 / 57.6
+      * - phase margin, lesser loop (deg)
+        - 68.9
+        - 75.3
+        - 74.6
+        - 63.0
+        - 63.2
+      * - A2 loop crossover (MHz)
+        - 25.3
+        - 17.5
+        - 25.5
+        - 24.7
+        - 31.9
+      * - step settling to 1% (ns)
+        - 32.25
+        - 45.75
+        - 41.25
+        - 27.00
+        - 20.75
+      * - step overshoot (%)
+        - 0.004
+        - 0.033
+        - 0.015
+        - 1.683
+        - 1.638
+      * - zero shift, 1.08 to 1.32 V (mV)
+        - 2.45
+        - 2.94
+        - 2.22
+        - 2.81
+        - 2.23
+      * - zero shift at the input (uW)
+        - 0.223
+        - 0.455
+        - 0.171
+        - 0.341
+        - 0.126
+      * - VDD to OUT, 1 kHz / 1 MHz / 10 MHz (dB)
+        - -40.2 / -15.9 / 2.8
+        - -38.1 / -13.4 / 3.7
+        - -40.2 / -14.7 / 2.9
+        - -37.7 / -16.9 / 2.8
+        - -39.6 / -18.4 / 1.4
+      * - supply current in power-down (uA)
+        - 0.016
+        - 0.059
+        - 0.016
+        - 0.621
+        - 0.007
+      * - start-up, slower sequence (us)
+        - 1.61
+        - 1.50
+        - 1.64
+        - 1.70
+        - 1.38
+      * - responsivity at -30 dBm (V/W)
+        - 11014
+        - 6471
+        - 13002
+        - 8253
+        - 17733
+      * - supply power at zero input (mW)
+        - 0.634
+        - 0.485
+        - 0.472
+        - 0.849
+        - 0.662
+      * - release error (uV)
+        - 0.81
+        - 1.03
+        - 1.19
+        - 0.61
+        - 0.19
+
+   Over 20 mismatch samples at typ (bench supply, default seed) the zero
+   moved 0.13 to 4.38 mV from 1.08 to 1.32 V, 1.02 mV sigma, which is 0.012
+   to 0.397 uW at the input. The ratio mismatch of the gain units sets this
+   spread, and it is larger than the 2.45 mV of the nominal design.
+
+   At slow_hot a 1 dB step of the staircase near -15 dBm is within its
+   settled band after a fitted tail of 9.41 ns (bench transfer_high), with
+   every range row of that bench met. The hold pole was not fitted on this commit. The
+   records of make curves on commit c5bfcce give 58.5 MHz at typ, 50.9 MHz
+   at slow_hot and 68.2 MHz at fast_cold with the same core and pair, so
+   A2's crossover of 31.9 MHz at fast_cold is below half the hold pole.
+   The step bench costs 2.0 to 3.0 CPU-min a run on this host for 75 ns of
+   carrier, and the supply bench about 0.14 CPU-min.
+
 3 Bias
 ======
 
