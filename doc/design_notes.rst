@@ -288,15 +288,16 @@ labsqd design notes
         - 0.61
         - 0.19
 
-   Over 20 mismatch samples at typ (bench supply, default seed) the zero
-   moved 0.13 to 4.38 mV from 1.08 to 1.32 V, 1.02 mV sigma, which is 0.012
-   to 0.397 uW at the input. The ratio mismatch of the gain units sets this
-   spread, and it is larger than the 2.45 mV of the nominal design.
+   Over 20 mismatch samples at typ (bench supply, the default fixed seed)
+   the zero moved 0.13 to 4.38 mV from 1.08 to 1.32 V, 1.02 mV sigma, which
+   is 0.012 to 0.397 uW at the input. Seven of the 20 samples exceed 0.25 uW
+   at the input. Larger gain units would narrow the spread, and the only
+   larger units tried are those of section 2.7.
 
    At slow_hot a 1 dB step of the staircase near -15 dBm is within its
    settled band after a fitted tail of 9.41 ns (bench transfer_high), with
-   every range row of that bench met. The hold pole was not fitted on this commit. The
-   records of make curves on commit c5bfcce give 58.5 MHz at typ, 50.9 MHz
+   every range row of that bench met. The hold pole was not fitted on this
+   commit. The records of make curves on commit c5bfcce give 58.5 MHz at typ, 50.9 MHz
    at slow_hot and 68.2 MHz at fast_cold with the same core and pair, so
    A2's crossover of 31.9 MHz at fast_cold is below half the hold pole.
    The step bench costs 2.0 to 3.0 CPU-min a run on this host for 75 ns of
