@@ -296,7 +296,9 @@ labsqd design notes
 
    At slow_hot a 1 dB step of the staircase near -15 dBm is within its
    settled band after a fitted tail of 9.41 ns (bench transfer_high), with
-   every range row of that bench met. The hold pole was not fitted on this
+   every range row of that bench met. Bench transfer_low at slow_hot meets
+   its rows with 6877 V/W at -30 dBm, and its fitted tail stops at the fit's
+   60 ns bound. The hold pole was not fitted on this
    commit. The records of make curves on commit c5bfcce give 58.5 MHz at typ, 50.9 MHz
    at slow_hot and 68.2 MHz at fast_cold with the same core and pair, so
    A2's crossover of 31.9 MHz at fast_cold is below half the hold pole.
