@@ -296,7 +296,9 @@ labsqd design notes
 
    At slow_hot a 1 dB step of the staircase near -15 dBm is within its
    settled band after a fitted tail of 9.41 ns (bench transfer_high), and
-   at typ after 6.06 ns, with every range row of that bench met at both. Bench transfer_low at slow_hot meets
+   every range row of that bench met. Bench transfer_low meets its rows with
+   11068 V/W at typ and 6877 V/W at slow_hot at -30 dBm. Its fitted tail is
+   10.07 ns at typ and stops at the fit's 60 ns bound at slow_hot.
    its rows with 6877 V/W at -30 dBm, and its fitted tail stops at the fit's
    60 ns bound. The hold pole was not fitted on this
    commit. The records of make curves on commit c5bfcce give 58.5 MHz at typ, 50.9 MHz
