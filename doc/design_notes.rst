@@ -295,17 +295,18 @@ labsqd design notes
    larger units tried are those of section 2.7.
 
    At slow_hot a 1 dB step of the staircase near -15 dBm is within its
-   settled band after a fitted tail of 9.41 ns (bench transfer_high), and
-   every range row of that bench met. Bench transfer_low meets its rows with
-   11068 V/W at typ and 6877 V/W at slow_hot at -30 dBm. Its fitted tail is
-   10.07 ns at typ and stops at the fit's 60 ns bound at slow_hot.
-   its rows with 6877 V/W at -30 dBm, and its fitted tail stops at the fit's
-   60 ns bound. The hold pole was not fitted on this
-   commit. The records of make curves on commit c5bfcce give 58.5 MHz at typ, 50.9 MHz
-   at slow_hot and 68.2 MHz at fast_cold with the same core and pair, so
-   A2's crossover of 31.9 MHz at fast_cold is below half the hold pole.
-   The step bench costs 2.0 to 3.0 CPU-min a run on this host for 75 ns of
-   carrier, and the supply bench about 0.14 CPU-min.
+   settled band after a fitted tail of 9.41 ns, and at typ after 6.06 ns
+   (bench transfer_high), with every range row of that bench met at both.
+   Bench transfer_low meets its rows with 11068 V/W at typ and 6877 V/W at
+   slow_hot at -30 dBm. Its fitted tail is 10.07 ns at typ and stops at the
+   fit's 60 ns bound at slow_hot.
+
+   The hold pole was not fitted on this commit. The records of make curves
+   on commit c5bfcce give 58.5 MHz at typ, 50.9 MHz at slow_hot and 68.2 MHz
+   at fast_cold with the same core and pair, so A2's crossover of 31.9 MHz
+   at fast_cold is below half the hold pole. The step bench costs 2.0 to 3.0
+   CPU-min a run on this host for 75 ns of carrier, and the supply bench
+   about 0.14 CPU-min.
 
 3 Bias
 ======
