@@ -7,7 +7,7 @@ from . import MeasureError
 from .staircase import mean_over
 
 DROP_NOMINAL      = 0.22       # V, detector load drop Ic*RL at the quiescent point
-SUPPLY_NOMINAL    = 445e-6     # A, whole-IP supply current at zero input
+SUPPLY_NOMINAL    = 528e-6     # A, whole-IP supply current at zero input
 AMPLIFIER_NOMINAL = 260e-6     # A, instrumentation amplifier alone
 
 
