@@ -3,19 +3,50 @@
 # Main job, tests and design-check runs of labsqd
 # -----------------------------------------------------------------------------
 
+SHELL         := bash
+.SHELLFLAGS   := -eo pipefail -c
+.DELETE_ON_ERROR:
+
 CONFIG   := signoff/labsqd.toml
+CROSSED  := signoff/crossed/labsqd_crossed.toml
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python3
 STAMP    := $(VENV)/installed
-SIM      := signoff sim $(CONFIG)
-RUNS     := build/signoff
+JOBS     ?= $(shell nproc)
+SIM      := signoff sim $(CONFIG) -j $(JOBS)
+RUN_NAME  = $$(git describe --always --dirty --abbrev=7 2>/dev/null || echo "an unknown commit")
+
+export PDK_ROOT ?= /opt/pdk
+KIT      := $(PDK_ROOT)/ihp-sg13g2
+MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
 # The post scripts run as python3, so the environment's own comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+# Bench runner: prints the start, the end and the elapsed seconds of one
+# command, and copies its output to the log named first. A failing command
+# fails the recipe through pipefail.
+TIMED = timed() { \
+    local log=$$1; shift; local start=$$(date +%s); \
+    echo "make: started $$(date '+%F %T'): $$*"; \
+    "$$@" | tee "$$log" || { echo "make: failed $$(date '+%F %T') after $$(( $$(date +%s) - start )) s: $$*" >&2; return 1; }; \
+    echo "make: ended $$(date '+%F %T') after $$(( $$(date +%s) - start )) s: $$*"; \
+}; timed
+
 .DEFAULT_GOAL := all
 
-.PHONY: all transfer test pytest signoff layout extraction curves datasheet window drift-corners crossed port a1-rail chain overload noise-table load-trade clean
+.PHONY: all kit transfer doc-transfer doc-layout test pytest signoff layout extraction curves datasheet window drift-corners crossed port a1-rail chain overload noise-table load-trade clean
+
+# ---------------------------------------------------------------- kit
+# Every target that reads the kit checks it first, before any build output
+# is deleted
+kit:
+	@for path in $(KIT) $(MAGICRC) $(KIT)/libs.tech/ngspice; do \
+	    test -e "$$path" || { \
+	        echo "make: no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT): $$path was not found." >&2; \
+	        echo "make: set PDK_ROOT to the folder that holds ihp-sg13g2 (default /opt/pdk). Nothing under build/ was deleted." >&2; \
+	        exit 1; }; \
+	done
 
 # ---------------------------------------------------------------- python environment
 $(STAMP): requirements.txt
@@ -26,9 +57,18 @@ $(STAMP): requirements.txt
 # ---------------------------------------------------------------- main job
 all: transfer
 
-transfer: $(STAMP) extraction
-	$(SIM) transfer_low transfer_high --corner typ
-	$(PYTHON) -m measure.plot $(RUNS) doc/transfer_typ.png "make on commit $$(git rev-parse --short HEAD)"
+# Both staircases run side by side at the typical corner
+transfer: kit $(STAMP) extraction
+	mkdir -p build/transfer
+	echo "$(RUN_NAME)" > build/transfer/commit
+	@$(TIMED) build/transfer/transfer.log $(SIM) transfer_low transfer_high --corner typ --out build/transfer/runs
+	$(PYTHON) -m measure.plot build/transfer/runs build/transfer_typ.png "make on commit $$(cat build/transfer/commit)"
+	@echo "make: plot written to build/transfer_typ.png"
+
+# The committed plot, from the last main job
+doc-transfer:
+	test -s build/transfer_typ.png || { echo "make: no build/transfer_typ.png; run make first" >&2; exit 1; }
+	cp build/transfer_typ.png doc/transfer_typ.png
 
 # ---------------------------------------------------------------- tests
 test: pytest signoff
@@ -36,7 +76,7 @@ test: pytest signoff
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP) extraction
+signoff: kit $(STAMP) extraction
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || status=1; \
@@ -45,12 +85,11 @@ signoff: $(STAMP) extraction
 
 # ---------------------------------------------------------------- layout
 # Magic writes no EXTBlock over rppd, so extblock.py adds it to each GDS
-layout:
+layout: kit
 	mkdir -p build/layout
-	@export PDK_ROOT=$${PDK_ROOT:-/opt/pdk}; for cell in core pair; do \
+	for cell in core pair; do \
 	    rm -f build/layout/$$cell.gds; \
-	    magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-	        layout/$$cell.tcl > build/layout/$$cell.log 2>&1 < /dev/null; \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 < /dev/null; \
 	    test -s build/layout/$$cell.gds || { echo "layout: no GDS for $$cell, see build/layout/$$cell.log" >&2; exit 1; }; \
 	done
 	$${PYTHON_EXE:-python3} layout/extblock.py build/layout/core.gds build/layout/pair.gds
@@ -60,77 +99,85 @@ extraction: layout
 	signoff extract signoff/labsqd_layout.toml core pair
 	for cell in core pair; do python3 layout/merge.py build/extracted/$$cell.spice build/layout/$$cell.merged.spice; done
 
+# Pictures of the drawn cells, each naming its commit
+doc-layout: layout
+	for cell in core pair; do \
+	    $${PYTHON_EXE:-python3} layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png "make doc-layout on commit $(RUN_NAME)"; \
+	done
+
 # ---------------------------------------------------------------- model records
 # Model fitted at the five corners, each at -20, 27 and 85 C, with the full
 # transfer from -50 to 0 dBm and the noise density
-curves: $(STAMP) extraction
+curves: kit $(STAMP) extraction
 	mkdir -p build/curves
-	for corner in typ slow_hot slow_cold fast_cold fast_hot; do \
-	    rm -rf build/curves/$$corner; \
-	    $(SIM) curves --corner $$corner --at temp=-20,27,85 --out build/curves/$$corner | tee build/curves/$$corner.log; \
+	echo "$(RUN_NAME)" > build/curves/commit
+	@for corner in typ slow_hot slow_cold fast_cold fast_hot; do \
+	    $(TIMED) build/curves/$$corner.log $(SIM) curves --corner $$corner --at temp=-20,27,85 --out build/curves/$$corner; \
 	done
 
 # Datasheet plots and corner table from the model curves
 datasheet: $(STAMP)
-	$(PYTHON) -m measure.datasheet build/curves doc "make curves on commit $$(git rev-parse --short HEAD)" | tee build/curves/table.txt
+	test -s build/curves/commit || { echo "make: no model curves under build/curves; run make curves first" >&2; exit 1; }
+	$(PYTHON) -m measure.datasheet build/curves doc "make curves on commit $$(cat build/curves/commit)" | tee build/curves/table.txt
 
 # ---------------------------------------------------------------- design checks
 # Output window over mismatch at both cold corners and both reference ends
-window: $(STAMP) extraction
-	mkdir -p build
-	for corner in slow_cold fast_cold; do \
-	    $(SIM) window --corner $$corner --samples 20 --at vref=0.88,0.90 | tee build/window_$$corner.log; \
+window: kit $(STAMP) extraction
+	mkdir -p build/window
+	@for corner in slow_cold fast_cold; do \
+	    $(TIMED) build/window/$$corner.log $(SIM) window --corner $$corner --samples 20 --at vref=0.88,0.90 --out build/window/$$corner; \
 	done
 
 # First op-amp against the rail: row a1_rail at its own corner, supply, reference and samples
-a1-rail: $(STAMP) extraction
-	mkdir -p build
-	$(SIM) rail | tee build/a1_rail.log
+a1-rail: kit $(STAMP) extraction
+	mkdir -p build/a1_rail
+	@$(TIMED) build/a1_rail/rail.log $(SIM) rail --out build/a1_rail/runs
 
-# Drift over mismatch at the corners that CI runs without samples
-drift-corners: $(STAMP) extraction
-	mkdir -p build
-	for corner in slow_hot slow_cold fast_cold fast_hot; do \
-	    $(SIM) drift --corner $$corner --samples 20 --out build/drift/$$corner | tee build/drift_$$corner.log; \
+# Drift over mismatch at the corners that CI runs without samples, and at
+# slow and cold at the top of the supply, where A1 sits highest
+drift-corners: kit $(STAMP) extraction
+	mkdir -p build/drift
+	@$(TIMED) build/drift/slow_cold_1v32.log $(SIM) drift --corner slow_cold --at vdd=1.32 --samples 20 --out build/drift/slow_cold_1v32
+	@for corner in slow_hot slow_cold fast_cold fast_hot; do \
+	    $(TIMED) build/drift/$$corner.log $(SIM) drift --corner $$corner --samples 20 --out build/drift/$$corner; \
 	done
 
 # Each block's shortest benches at the crossings of the corner ranges
-crossed: $(STAMP)
-	mkdir -p build
-	signoff sim signoff/crossed/labsqd_crossed.toml startup stability rail window \
-	    --out build/crossed | tee build/crossed.log
+crossed: kit $(STAMP) extraction
+	mkdir -p build/crossed
+	@$(TIMED) build/crossed/crossed.log signoff sim $(CROSSED) -j $(JOBS) startup stability rail window --out build/crossed/runs
 
 # Square-law current into COLD read through both staircases, at typ and slow_hot
-chain: $(STAMP) extraction
-	mkdir -p build
-	$(SIM) chain --corner typ,slow_hot --out build/chain | tee build/chain.log
+chain: kit $(STAMP) extraction
+	mkdir -p build/chain
+	@$(TIMED) build/chain/chain.log $(SIM) chain --corner typ,slow_hot --out build/chain/runs
 
 # Output through a 0 dBm burst and its return to zero input
-overload: $(STAMP) extraction
-	mkdir -p build
-	$(SIM) overload --out build/overload | tee build/overload.log
+overload: kit $(STAMP) extraction
+	mkdir -p build/overload
+	@$(TIMED) build/overload/overload.log $(SIM) overload --out build/overload/runs
 
 # Return loss and base drive at 61.5 GHz
-port: $(STAMP) extraction
-	mkdir -p build
-	$(SIM) port --corner typ | tee build/port.log
+port: kit $(STAMP) extraction
+	mkdir -p build/port
+	@$(TIMED) build/port/port.log $(SIM) port --corner typ --out build/port/runs
 
 # Output noise at 1 MHz by device group. This and the load trade name the
 # schematic's devices, so they run on the schematic.
-noise-table: $(STAMP)
-	mkdir -p build
-	for corner in typ slow_hot; do \
-	    $(SIM) load_noise --schematic --corner $$corner --out build/load_noise/$$corner | tee build/load_noise_$$corner.log; \
+noise-table: kit $(STAMP)
+	mkdir -p build/load_noise
+	@for corner in typ slow_hot; do \
+	    $(TIMED) build/load_noise/$$corner.log $(SIM) load_noise --schematic --corner $$corner --out build/load_noise/$$corner; \
 	done
 
 # Load trade: conductance, hold pole, carrier steps, zero-input spread over mismatch
-load-trade: $(STAMP)
-	mkdir -p build
-	for corner in typ slow_hot slow_cold fast_cold fast_hot; do \
-	    $(SIM) load_op --schematic --corner $$corner --out build/load_trade/op_$$corner | tee build/load_op_$$corner.log; \
-	    $(SIM) load_step --schematic --corner $$corner --out build/load_trade/step_$$corner | tee build/load_step_$$corner.log; \
+load-trade: kit $(STAMP)
+	mkdir -p build/load_trade
+	@for corner in typ slow_hot slow_cold fast_cold fast_hot; do \
+	    $(TIMED) build/load_trade/op_$$corner.log $(SIM) load_op --schematic --corner $$corner --out build/load_trade/op_$$corner; \
+	    $(TIMED) build/load_trade/step_$$corner.log $(SIM) load_step --schematic --corner $$corner --out build/load_trade/step_$$corner; \
 	done
-	$(SIM) load_zero --schematic --corner fast_hot --samples 20 --out build/load_trade/zero | tee build/load_zero_fast_hot.log
+	@$(TIMED) build/load_trade/zero_fast_hot.log $(SIM) load_zero --schematic --corner fast_hot --samples 20 --out build/load_trade/zero
 
 clean:
 	rm -rf build

@@ -294,3 +294,188 @@ form.
        second op-amp, which halves the gain on COLD with the core unchanged.
      - Fault ``gain_resistors_swapped``, caught by own row
        ``model_responsivity``.
+
+5 Review of the signed-off design
+=================================
+
+The signed-off design of commit fcb9fbb was read again at a design review,
+with short single-corner runs on a copy: an AC run from the supply, the
+amplifier alone under large collector steps and common-mode sweeps, drift at
+slow and cold at 1.32 V, the window on the extracted core and simulator
+levers on 40 ns windows. The project was also tried from its README as a new
+user would. Every binding row held, so the findings concern what the rows do
+not see. The table gives each finding in the same form. Where a figure is
+not known yet, the row or record that will carry it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - G1
+     - medium
+     - A step from zero input to -15 dBm into the 2 pF load. The 60 uA
+       class-A sink slews OUT down at 16 to 19 mV/ns. The amplifier alone,
+       fed a 0.21 V collector step, took OUT 143 mV past its final level at
+       slow_cold and settled to 1% after 116 ns. The model and the datasheet
+       gave 40.5 and 73.6 ns from a linear fit.
+     - A class-AB output stage, so that the step settles to 1% of its change
+       within 60 ns and overshoots by at most 2% of it.
+     - Own rows ``step_settle`` (``step.settle_ns``, at most 60 ns) and
+       ``step_overshoot`` (``step.overshoot_pct``, at most 2%) on the new
+       bench ``step`` at every corner.
+   * - G2
+     - medium
+     - At zero input, VDD from 1.08 to 1.32 V moved OUT 6.4 mV at typ
+       (0.58 uW at the input) and 7.9 mV at slow_hot (1.19 uW, above the
+       1 uW drift limit). VDD reached OUT at -19.9 dB at 1 MHz at typ. The
+       collector difference rejects VDD by 74.5 dB at 1 MHz, but the
+       op-amps have about 48 dB of gain, so A1's loop gain is near 160 and
+       the supply passes as a common-mode input.
+     - Op-amp open-loop gain at DC of at least 70 dB, taken in the second
+       stage. The zero-input output within 0.25 uW at the input over the
+       supply range. VDD to OUT recorded against frequency.
+     - Own row ``opamp_gain`` (``stability.gain_db``, the lesser DC gain of
+       the two op-amps, at least 70 dB). Own row ``supply_zero`` on the new
+       bench ``supply``: the shift of the zero-input output from 1.08 to
+       1.32 V, at most 0.25 uW at the input. The same bench records VDD to
+       OUT at 1 kHz, 1 MHz and 10 MHz.
+   * - G3
+     - low
+     - Drift at ss, wcs, -20 to 85 C and 1.32 V was 0.300 uW on the nominal
+       design, nine times the figure at 1.08 V. A lower VREF, standing in
+       for a sample that lifts A1 by 22 and 44 mV, gave 0.42 and 0.60 uW.
+       No run covered this crossing over mismatch.
+     - Drift over 20 samples at slow and cold at 1.32 V.
+     - ``make drift-corners``: bench ``drift`` at slow_cold with ``--at
+       vdd=1.32`` over 20 samples, beside the other four corners
+       (``doc/design_checks.rst`` section 3).
+   * - G4
+     - low
+     - The headroom records came from the schematic of commit 85d6400. On
+       the extracted core COLD at -15 dBm was 0.642 V at ss, bcs and -20 C
+       (0.685 V recorded) and 0.667 V at fast_cold (0.682 to 0.713 V
+       recorded), which leaves 42 mV to the 0.60 V floor of the input pair,
+       not 85 mV.
+     - The window and the crossed corners are run again on the extracted
+       core and pair and the revised amplifier. The crossed configuration
+       takes the extracted cells of the models configuration.
+     - ``make window`` and ``make crossed`` (``doc/design_checks.rst``
+       sections 4 and 7).
+   * - G5
+     - medium
+     - Power-down drew 5.7 to 16.6 uA. A1's output is pulled to VDD, and
+       the gain network passes (VDD - VREF)/(R1 + R2) into VREF.
+     - The path through the gain network is opened, or its ends held at one
+       potential, in power-down, for at most 1 uA.
+     - Own row ``pd_supply`` (``startup.pd_supply_ua``, at most 1 uA) at
+       every corner.
+   * - G6
+     - medium
+     - A design check that could not run read as run. ``make port`` against
+       a kit folder with no ngspice models returned 0 after ngspice stopped
+       with a fatal error, because the recipe piped into ``tee``, whose
+       status the shell kept. Nine other design-check targets used the same
+       pipe, and a recipe's ``for`` loop kept the status of its last pass.
+     - Every recipe runs in bash with ``-eo pipefail``, so a failing stage
+       of a pipe or a failing pass of a loop fails the target.
+     - ``tests/test_make.py``: ``make port`` in a copy of the tracked files,
+       against a kit of links to the real one less its ngspice models, must
+       fail. A pipe and a loop with a failing stage must fail a recipe under
+       the project's shell flags.
+   * - G7
+     - low
+     - The main job rewrote the committed ``doc/transfer_typ.png``, whose
+       README caption then named a commit that had not made it. It printed
+       nothing for 19 min and took 20 min 21 s and 34 CPU-min on the slower
+       host, against the 8 min 30 s in the README. A wrong ``PDK_ROOT``
+       deleted the last good GDS, and the message named neither the
+       variable nor the kit path.
+     - The main job plots to ``build/transfer_typ.png``. Every bench that a
+       target runs prints its start, its end and its elapsed seconds. Every
+       target that reads the kit checks ``PDK_ROOT`` first, and names it and
+       the path looked for, before anything under ``build/`` is deleted.
+       Each plot in ``doc/`` has a target that makes it and names its
+       commit: ``doc-transfer``, ``doc-layout`` and ``datasheet``. The
+       README gives the duration of the main job with its host.
+     - ``tests/test_make.py``: ``make``, ``make layout`` and ``make window``
+       with ``PDK_ROOT`` on a missing folder must stop with that message and
+       leave ``build/`` as it was.
+   * - G8
+     - low
+     - The datasheet gave no RFIN impedance, no supply rejection, no
+       absolute maximum ratings, the offset sigma only in prose and no model
+       parameter file for any corner. Its NEP curve above the output
+       bandwidth divided rolled-off noise by the DC responsivity. Two cells
+       of section 3.2 were blank, and the slow_hot hold pole read 51.0 MHz
+       in one section and 50.9 MHz in another.
+     - The datasheet is completed and made consistent.
+     - Open, listed in ``signoff/pending`` as ``datasheet_completion``.
+   * - G9
+     - high
+     - The clean-clone run of commit fcb9fbb took 325.8 CPU-min on the
+       slower host, whose reference run takes 0.25 CPU-min, and 80 min on
+       eight cores. A two-core CI machine cannot finish it in 120 min. A
+       carrier step of the whole detector costs 3.1 ms there, 68% of it in
+       the bias and the amplifier.
+     - A budget of 150 CPU-min for the whole of ``bash .ci/run`` on the
+       slower host before the blocks are drawn, with a goal of 130. The
+       levers are 8 points a cycle, saved vectors only, the model's planted
+       fault on a bench of fits alone, and shorter drift windows and
+       staircase steps.
+     - The CPU time of each bench and of the whole run, each with the host
+       reference, in ``doc/design_notes.rst`` section 6.
+       ``ci_cpu_budget`` stays in ``signoff/pending`` until the budget
+       holds.
+
+The review of the second-stage plan found three further points that the
+revised design must carry. The table gives them in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - S1
+     - high
+     - The plan's CPU account counted the faster amplifier twice. Counted
+       once, its levers give about 157 CPU-min, and the short steps and
+       windows, worth about 95 CPU-min, hold only if A2 leaves a tail of
+       about 9.5 ns at slow_hot.
+     - Each lever is counted once. The budgets on the slower host are 150
+       CPU-min before drawing, 170 drawn and 220 with the second detector,
+       with goals of 130, 150 and 200. The short steps follow A2's measured
+       tail.
+     - The CPU time of each bench and of the whole run, each with the host
+       reference, in ``doc/design_notes.rst`` section 6.
+   * - S4
+     - medium
+     - A2's crossover spanned 8.4 MHz at slow_hot to 27.5 MHz at fast_cold.
+       A speed-up that shortens the slow_hot tail puts fast_cold at 40 to
+       55 MHz, which needs a hold pole of 80 to 110 MHz against 68 to
+       72 MHz. Halving the compensation capacitor alone takes the phase
+       margin at fast_cold from 65.9 to about 48 degrees.
+     - A2's crossover has a floor of 16 MHz at slow_hot and a ceiling of
+       half the hold pole at fast_cold, so its corner spread narrows.
+     - Rows ``phase_margin``, ``hold_pole`` and ``step_settle``. Row
+       ``hold_pole`` runs at typ and slow_hot, and ``make curves`` records
+       the hold pole at the other corners.
+   * - S5
+     - medium
+     - 70 dB of gain does not bring a real part within 0.25 uW over the
+       supply range. With ideal op-amps the zero moves with 1 - ab, so the
+       0.51% sigma of the two rppd ratios gives 1.2 mV sigma at OUT, about
+       0.18 uW sigma at slow_hot, whatever the gain.
+     - The 0.25 uW bar is judged on the nominal design, and the spread over
+       20 samples is recorded beside it.
+     - Own row ``supply_zero`` on the nominal design. The spread of bench
+       ``supply`` over 20 samples at typ (``make supply-spread``,
+       ``doc/design_checks.rst`` section 9).

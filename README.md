@@ -104,7 +104,8 @@ The load trade, the chain check, the model's fits and the CPU time of each
 bench are in `doc/design_notes.rst`.
 
 The figure below is the transfer at the typical corner on the extracted
-core and pair, made by the main job (`make`) on commit 4ecb825.
+core and pair. Its title names the commit of the main job that made it, and
+`make doc-transfer` copies the last main job's plot into `doc/`.
 
 ![transfer at the typical corner](doc/transfer_typ.png)
 
@@ -116,7 +117,7 @@ the project's root.
 | command | what it does |
 |---------|--------------|
 | `bash .ci/run` | installs the packages, then passes the tests (`make test`): pytest on the measurement package, the layouts and their extraction, and `signoff run` on each configuration in `signoff/`; it ends by printing the pending list and its own CPU time |
-| `make` | the main job: draws and extracts the core and the pair, runs both transfer staircases at the typical corner, and plots them to `doc/transfer_typ.png`; it took 8 min 30 s of wall time and 15 CPU-min on the host of the earlier runs, because the two staircases run side by side |
+| `make` | the main job: checks the kit under `PDK_ROOT`, draws and extracts the core and the pair, runs both transfer staircases side by side at the typical corner with a line at the start and end of the run, and plots them to `build/transfer_typ.png`; on commit fcb9fbb it took 20 min 21 s of wall time and 34 CPU-min on a host where `signoff sim signoff/labsqd.toml startup --corner typ` takes 0.25 CPU-min |
 
 Both build the Python environment in `build/venv` from `requirements.txt`
 when it is missing, and every make target that runs a bench does the same.
@@ -145,6 +146,21 @@ The design checks are make targets. The table lists them.
 | `make chain` | a square-law current injected at COLD, read through both staircases |
 | `make noise-table` | `.noise` contributions by device group at typ and slow_hot |
 | `make load-trade` | load conductance, hold pole, carrier steps and zero-input spread of the load |
+
+Each design-check target prints the start, the end and the elapsed seconds of
+every bench it runs, and fails when any bench fails. `JOBS=N` sets the cores
+that each bench may use (all by default). A target that reads the kit stops
+with a message that names `PDK_ROOT` and the path it looked for, before it
+deletes anything under `build/`.
+
+The plots in `doc/` are made by the targets in the table, and each names the
+commit of its run in its title or footer.
+
+| target | plots |
+|--------|-------|
+| `make doc-transfer` | `doc/transfer_typ.png`, copied from the last run of `make` |
+| `make doc-layout` | `doc/core_layout.png` and `doc/pair_layout.png`, with a scale bar and the cell's size |
+| `make datasheet` | `doc/datasheet_*.png`, from the runs of `make curves` |
 
 ## 5 Files
 
