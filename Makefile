@@ -101,8 +101,8 @@ extraction: layout
 
 # Pictures of the drawn cells, each naming its commit
 doc-layout: layout
-	for cell in core pair; do \
-	    $${PYTHON_EXE:-python3} layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png "make doc-layout on commit $(RUN_NAME)"; \
+	run="$(RUN_NAME)"; for cell in core pair; do \
+	    $${PYTHON_EXE:-python3} layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png "make doc-layout on commit $$run"; \
 	done
 
 # ---------------------------------------------------------------- model records
