@@ -13,8 +13,11 @@ VENV     := build/venv
 PYTHON   := $(VENV)/bin/python3
 STAMP    := $(VENV)/installed
 JOBS     ?= $(shell nproc)
+SAMPLES  ?= 20
 SIM      := signoff sim $(CONFIG) -j $(JOBS)
-RUN_NAME  = $$(git describe --always --dirty --abbrev=7 2>/dev/null || echo "an unknown commit")
+
+# Runs are named by their commit alone, so tags are left out of the name
+RUN_NAME  = $$(git describe --always --dirty --abbrev=7 --exclude='*' 2>/dev/null || echo "an unknown commit")
 
 export PDK_ROOT ?= /opt/pdk
 KIT      := $(PDK_ROOT)/ihp-sg13g2
@@ -35,7 +38,7 @@ TIMED = timed() { \
 
 .DEFAULT_GOAL := all
 
-.PHONY: all kit transfer doc-transfer doc-layout test pytest signoff layout extraction curves datasheet window drift-corners crossed port a1-rail chain overload noise-table load-trade clean
+.PHONY: all kit transfer doc-transfer doc-layout test pytest signoff layout extraction curves datasheet window drift-corners drift-high-supply supply-spread crossed port a1-rail chain overload noise-table load-trade clean
 
 # ---------------------------------------------------------------- kit
 # Every target that reads the kit checks it first, before any build output
@@ -125,7 +128,7 @@ datasheet: $(STAMP)
 window: kit $(STAMP) extraction
 	mkdir -p build/window
 	@for corner in slow_cold fast_cold; do \
-	    $(TIMED) build/window/$$corner.log $(SIM) window --corner $$corner --samples 20 --at vref=0.88,0.90 --out build/window/$$corner; \
+	    $(TIMED) build/window/$$corner.log $(SIM) window --corner $$corner --samples $(SAMPLES) --at vref=0.88,0.90 --out build/window/$$corner; \
 	done
 
 # First op-amp against the rail: row a1_rail at its own corner, supply, reference and samples
@@ -135,12 +138,19 @@ a1-rail: kit $(STAMP) extraction
 
 # Drift over mismatch at the corners that CI runs without samples, and at
 # slow and cold at the top of the supply, where A1 sits highest
-drift-corners: kit $(STAMP) extraction
-	mkdir -p build/drift
-	@$(TIMED) build/drift/slow_cold_1v32.log $(SIM) drift --corner slow_cold --at vdd=1.32 --samples 20 --out build/drift/slow_cold_1v32
+drift-corners: drift-high-supply
 	@for corner in slow_hot slow_cold fast_cold fast_hot; do \
-	    $(TIMED) build/drift/$$corner.log $(SIM) drift --corner $$corner --samples 20 --out build/drift/$$corner; \
+	    $(TIMED) build/drift/$$corner.log $(SIM) drift --corner $$corner --samples $(SAMPLES) --out build/drift/$$corner; \
 	done
+
+drift-high-supply: kit $(STAMP) extraction
+	mkdir -p build/drift
+	@$(TIMED) build/drift/slow_cold_1v32.log $(SIM) drift --corner slow_cold --at vdd=1.32 --samples $(SAMPLES) --out build/drift/slow_cold_1v32
+
+# Zero-input shift over the supply range, over mismatch at typ
+supply-spread: kit $(STAMP) extraction
+	mkdir -p build/supply
+	@$(TIMED) build/supply/typ.log $(SIM) supply --corner typ --samples $(SAMPLES) --out build/supply/typ
 
 # Each block's shortest benches at the crossings of the corner ranges
 crossed: kit $(STAMP) extraction

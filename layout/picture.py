@@ -73,6 +73,19 @@ def main(arguments):
     caption = f"{cell.name}, {box.width():.1f} um by {box.height():.1f} um, {run_name}"
     note(view, db.DPoint(box.left, caption_y), db.DPoint(box.right, caption_y), caption, lay.Annotation.StyleLine)
 
+    # Top-level labels only, which are the cell's ports. A label that would
+    # overprint an earlier one is written below its mark.
+    layout = view.active_cellview().layout()
+    placed = []
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each(db.Shapes.STexts):
+            spot = shape.dtext.trans.disp
+            crowded = any(abs(spot.x - x) < 40 * pixel and abs(spot.y - y) < 14 * pixel for x, y in placed)
+            lift = -14 * pixel if crowded else 2 * pixel
+            note(view, db.DPoint(spot.x, spot.y), db.DPoint(spot.x + 2 * pixel, spot.y + lift),
+                 shape.dtext.string, lay.Annotation.StyleCrossStart)
+            placed.append((spot.x, spot.y))
+
     shown = db.DBox(box.left - MARGIN * box.width(), box.bottom - 76 * pixel,
                     box.right + MARGIN * box.width(), box.top + 12 * pixel)
     height = int(round(shown.height() / pixel))

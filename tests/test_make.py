@@ -81,6 +81,26 @@ def test_passing_recipe_passes(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
 
 
+# ---------------------------------------------------------------- run name
+def test_run_name_is_the_commit_despite_a_tag(tmp_path):
+    shutil.copy2(os.path.join(ROOT, "Makefile"), tmp_path / "Makefile")
+    git = ["git", "-c", "user.name=labsqd", "-c", "user.email=labsqd@localhost"]
+    subprocess.run(git + ["init", "-q"], cwd=tmp_path, check=True)
+    subprocess.run(git + ["add", "Makefile"], cwd=tmp_path, check=True)
+    subprocess.run(git + ["commit", "-q", "-m", "probe"], cwd=tmp_path, check=True)
+    subprocess.run(git + ["tag", "-a", "probe-tag", "-m", "probe"], cwd=tmp_path, check=True)
+    commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=tmp_path, capture_output=True,
+                            text=True, check=True).stdout.strip()
+
+    result = make(tmp_path, "--eval", "probe:\n\t@echo \"$(RUN_NAME)\"\n", "probe", kit=KIT_ROOT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.strip() == commit
+
+    (tmp_path / "Makefile").write_text((tmp_path / "Makefile").read_text() + "\n")
+    result = make(tmp_path, "--eval", "probe:\n\t@echo \"$(RUN_NAME)\"\n", "probe", kit=KIT_ROOT)
+    assert result.stdout.strip() == f"{commit}-dirty", result.stdout + result.stderr
+
+
 # ---------------------------------------------------------------- kit
 def test_design_check_fails_on_a_kit_without_models(tmp_path):
     kit = kit_without_models(tmp_path / "kit")

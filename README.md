@@ -138,7 +138,9 @@ The design checks are make targets. The table lists them.
 | `make curves` | the model fitted at the five corners, each at -20, 27 and 85 C, with the transfer from -50 to 0 dBm and the noise density |
 | `make datasheet` | the datasheet plots `doc/datasheet_*.png` and the corner table, from the runs of `make curves` |
 | `make window` | output window over 20 samples at both cold corners and both VREF ends |
-| `make drift-corners` | drift over 20 samples at the four corners that CI runs without samples |
+| `make drift-corners` | drift over 20 samples at the four corners that CI runs without samples, after `make drift-high-supply` |
+| `make drift-high-supply` | drift over 20 samples at slow_cold with VDD at 1.32 V, where the first op-amp sits highest |
+| `make supply-spread` | the zero-input shift over the supply range over 20 samples at typ |
 | `make crossed` | each block's shortest benches at the crossed corners of `signoff/crossed/labsqd_crossed.toml` |
 | `make a1-rail` | row `a1_rail` alone |
 | `make port` | return loss and base drive at 61.5 GHz |
@@ -149,7 +151,8 @@ The design checks are make targets. The table lists them.
 
 Each design-check target prints the start, the end and the elapsed seconds of
 every bench it runs, and fails when any bench fails. `JOBS=N` sets the cores
-that each bench may use (all by default). A target that reads the kit stops
+that each bench may use (all by default), and `SAMPLES=N` the mismatch
+samples of the window, drift and supply targets (20 by default). A target that reads the kit stops
 with a message that names `PDK_ROOT` and the path it looked for, before it
 deletes anything under `build/`.
 
@@ -159,7 +162,7 @@ commit of its run in its title or footer.
 | target | plots |
 |--------|-------|
 | `make doc-transfer` | `doc/transfer_typ.png`, copied from the last run of `make` |
-| `make doc-layout` | `doc/core_layout.png` and `doc/pair_layout.png`, with a scale bar and the cell's size |
+| `make doc-layout` | `doc/core_layout.png` and `doc/pair_layout.png`, with a scale bar, the cell's size and its port names |
 | `make datasheet` | `doc/datasheet_*.png`, from the runs of `make curves` |
 
 ## 5 Files
