@@ -124,10 +124,12 @@ datasheet: $(STAMP)
 	$(PYTHON) -m measure.datasheet build/curves doc "make curves on commit $$(cat build/curves/commit)" | tee build/curves/table.txt
 
 # ---------------------------------------------------------------- design checks
-# Output window over mismatch at both cold corners and both reference ends
+# Output window over mismatch at both cold corners and both reference ends,
+# fast_cold first, where the collector and the zero input come closest to
+# their limits
 window: kit $(STAMP) extraction
 	mkdir -p build/window
-	@for corner in slow_cold fast_cold; do \
+	@for corner in fast_cold slow_cold; do \
 	    $(TIMED) build/window/$$corner.log $(SIM) window --corner $$corner --samples $(SAMPLES) --at vref=0.88,0.90 --out build/window/$$corner; \
 	done
 
