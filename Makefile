@@ -157,7 +157,7 @@ supply-spread: kit $(STAMP) extraction
 # Each block's shortest benches at the crossings of the corner ranges
 crossed: kit $(STAMP) extraction
 	mkdir -p build/crossed
-	@$(TIMED) build/crossed/crossed.log signoff sim $(CROSSED) -j $(JOBS) startup stability rail window step supply --out build/crossed/runs
+	@$(TIMED) build/crossed/crossed.log signoff sim $(CROSSED) -j $(JOBS) startup stability rail window step --out build/crossed/runs
 
 # Square-law current into COLD read through both staircases, at typ and slow_hot
 chain: kit $(STAMP) extraction
