@@ -84,6 +84,9 @@ less than 0.06 dB. The first core, with RB of 3 kOhm, Cc of 20 um, Rt of
 3 Drift over mismatch at every corner
 =====================================
 
+3.1 Corners of the locked configuration
+---------------------------------------
+
 CI runs the drift row over 20 fixed-seed mismatch samples at typ alone. The
 drift bench was run over the same 20 samples at the other four corners
 (``make drift-corners``, which is ``signoff sim signoff/labsqd.toml drift
@@ -140,6 +143,9 @@ has a sigma of 21 to 28 mV over the corners.
 4 Output window over mismatch at the cold corners
 =================================================
 
+4.1 Schematic of the first amplifier
+------------------------------------
+
 The window bench was run over 20 fixed-seed mismatch samples at slow_cold and
 fast_cold, each at VREF 0.88 V and 0.90 V (``make window``, which is
 ``signoff sim signoff/labsqd.toml window --corner CORNER --samples 20 --at
@@ -187,6 +193,49 @@ at slow_cold and 23 mV at fast_cold. The closest approach is 116 mV below
 VDD at fast_cold with VREF 0.90 V, which leaves 16 mV, under one sigma, to
 the 100 mV limit. The lowest collector at -15 dBm is 0.682 V at fast_cold,
 against 0.636 V in the first core, whose base drive was about 1 dB higher.
+
+4.2 Extracted core and pair with the revised amplifier
+------------------------------------------------------
+
+The same bench was run over the same 20 samples at fast_cold, at both VREF
+ends, on commit a33ff2a with the extracted core and pair and the revised
+amplifier with its class-AB output (``make window``, 40 runs in 46 min 26 s
+of wall time with two runs at a time). The slow_cold half of the target was
+stopped at its start for time and has no record on the revised amplifier.
+The table gives the range over the 20 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - fast_cold, VREF 0.88 V
+     - fast_cold, VREF 0.90 V
+   * - VDD minus OUT at zero input (mV)
+     - at least 100
+     - 172.3 to 235.7
+     - 152.6 to 215.8
+   * - OUT at -15 dBm (V)
+     - at least 0.1
+     - 0.306 to 0.367
+     - 0.326 to 0.387
+   * - COLD at -15 dBm (V)
+     - at least 0.60
+     - 0.655 to 0.681
+     - 0.655 to 0.681
+   * - VDD minus the first op-amp output (mV)
+     - at least 50
+     - 229.5 to 275.3
+     - 239.4 to 285.2
+
+Every sample keeps every limit. The zero-input output has a sigma of
+18.7 mV, against 23 mV on the schematic with the first amplifier, and its
+closest approach is 152.6 mV below VDD with VREF 0.90 V, 2.8 sigma above
+the limit. The lowest collector at -15 dBm is 0.655 V, 27 mV below the
+schematic's figure, because the drawn base net carries less capacitance
+than the schematic had planned and the base drive is higher (section 2).
+That leaves 55 mV to the 0.60 V floor of the input pair at fast_cold. OUT
+at -15 dBm is lower than on the schematic for the same reason.
 
 5 Overload at 0 dBm
 ===================
@@ -348,6 +397,9 @@ base-drive loss stays within 0.3 dB at typ.
 
 7 Crossed corners
 =================
+
+7.1 Schematic of the first amplifier
+------------------------------------
 
 Each block's shortest benches were run once at the crossings that the
 specification's ranges allow, with the configuration

@@ -996,3 +996,40 @@ labsqd design notes
    each step with the second op-amp's feedback factor doubled, and the tail
    fit could not read the sweep. The bench then prints no ``err_db``, which
    fails row ``model``, and still prints the model's own figures.
+
+10 Records and design checks
+============================
+
+10.1 Runs named by a tag
+   The plots and records name their run with ``git describe --always``,
+   which prefers a reachable annotated tag to the commit. Once the revised
+   amplifier was merged with its tags, a plot would have named a tag and a
+   count of commits instead of the commit that made it. The run name now
+   leaves every tag out, and ``tests/test_make.py`` checks it in a scratch
+   repository that holds an annotated tag.
+
+10.2 Review table named missing targets
+   Finding R3 of ``doc/design_review.rst`` named ``make drift-fast-hot``,
+   which ``make drift-corners`` had replaced, and finding S5 named
+   ``make supply-spread``, which did not exist yet. R3 now names
+   ``make drift-corners``, and target ``supply-spread`` runs bench
+   ``supply`` over 20 samples at typ. Every ``make`` name in the documents
+   was then checked against the Makefile.
+
+10.3 Design checks over mismatch cost more than an hour
+   One run of bench ``window`` takes about 110 CPU-s on this machine and one
+   of ``drift`` about 140 CPU-s, at a low load. ``make window`` runs 80 of
+   them and ``make drift-corners`` 100, so with two runs at a time they take
+   about 80 and 120 min. The window target now runs fast_cold first, where
+   both the collector and the zero-input output come closest to their
+   limits, and drift at slow and cold at 1.32 V has its own target,
+   ``make drift-high-supply``, so that the crossing of finding G3 can run
+   alone.
+
+10.4 Reference time of this machine
+   CPU time on this machine depends on the load that other runs put on it.
+   The host reference, ``signoff sim signoff/labsqd.toml startup --corner
+   typ`` on a clone of commit fcb9fbb, took 20.2 and 21.4 CPU-s at a load of
+   11 to 12, above the 15 CPU-s of the slower host of the CI runs. Every
+   timing of this section is therefore given with a reference run made
+   beside it, and is scaled to the slower host by the ratio of the two.

@@ -58,6 +58,14 @@ The top cell `labsqd` has six ports.
 
 ## 3 Results
 
+### 3.1 Sign-off run
+
+This section gives the figures of the last whole CI run. That run was made
+before the amplifier revision, so the revised amplifier's own rows
+`supply_zero`, `step_settle`, `step_overshoot`, `pd_supply` and `opamp_gain`
+have no CI figure here yet, and the figures of the amplifier below are those
+of the earlier amplifier.
+
 The datasheet, `doc/datasheet.rst`, gives every figure of the detector with
 its corner, its source (extracted layout, schematic or model) and the run
 that made it. Its figures come from one run of `bash .ci/run` on a clean
@@ -95,6 +103,8 @@ slower than the host of the earlier runs, where the run before the model
 took 121.4 CPU-min. The miss stands on the pending list as
 `ci_cpu_budget`, with each bench's time in `doc/design_notes.rst` section
 6.6.
+
+### 3.3 Design checks
 
 The design checks outside CI are recorded in `doc/design_checks.rst`: the
 RF port, drift over 20 samples at every corner (worst 0.73 uW at fast_hot),
