@@ -140,6 +140,42 @@ estimate used the schematic, whose 20 samples are other draws than those of
 the extraction, which has a device for every finger. The zero-input output
 has a sigma of 21 to 28 mV over the corners.
 
+3.2 Slow and cold at the top of the supply
+------------------------------------------
+
+The drift bench was also run at slow_cold with VDD at 1.32 V, where the
+first op-amp output sits highest, over the same 20 samples (``make
+drift-high-supply``, which is ``signoff sim signoff/labsqd.toml drift
+--corner slow_cold --at vdd=1.32 --samples 20``). It ran on commit f453895
+with the extracted core and pair and the revised amplifier, 21 runs in
+31 min 12 s of wall time and 61.3 CPU-min with two runs at a time. The
+table gives the nominal figures and the range over the samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - nominal
+     - 20 samples
+   * - drift (uW)
+     - 0.457
+     - 0.356 to 0.535
+   * - zero-input OUT at -20 C (V)
+     - 0.896
+     - 0.859 to 0.919
+   * - responsivity at -20 C (kV/W)
+     - 13.42
+     - 12.68 to 13.80
+   * - responsivity at 85 C (kV/W)
+     - 6.66
+     - 6.34 to 6.86
+
+Every sample keeps the 1 uW limit, and the worst leaves 0.465 uW to spare.
+The nominal drift is higher than with the first amplifier. A nominal run of
+the same bench on commit d60f508, with the first amplifier, gave 0.300 uW,
+because OUT moved 1.98 mV from -20 to 85 C there against 3.04 mV with the
+revised amplifier.
+
 4 Output window over mismatch at the cold corners
 =================================================
 

@@ -341,10 +341,11 @@ not known yet, the row or record that will carry it is named.
        stage. The zero-input output within 0.25 uW at the input over the
        supply range. VDD to OUT recorded against frequency.
      - Own row ``opamp_gain`` (``stability.gain_db``, the lesser DC gain of
-       the two op-amps, at least 70 dB). Own row ``supply_zero`` on the new
-       bench ``supply``: the shift of the zero-input output from 1.08 to
-       1.32 V, at most 0.25 uW at the input. The same bench records VDD to
-       OUT at 1 kHz, 1 MHz and 10 MHz.
+       the two op-amps, at least 70 dB). Own row ``supply_zero``
+       (``supply.zero_shift_uw``) on the new bench ``supply``: the shift of
+       the zero-input output from 1.08 to 1.32 V, at most 0.25 uW at the
+       input. The same bench records VDD to OUT at 1 kHz, 1 MHz and
+       10 MHz.
    * - G3
      - low
      - Drift at ss, wcs, -20 to 85 C and 1.32 V was 0.300 uW on the nominal
@@ -352,9 +353,10 @@ not known yet, the row or record that will carry it is named.
        for a sample that lifts A1 by 22 and 44 mV, gave 0.42 and 0.60 uW.
        No run covered this crossing over mismatch.
      - Drift over 20 samples at slow and cold at 1.32 V.
-     - ``make drift-corners``: bench ``drift`` at slow_cold with ``--at
-       vdd=1.32`` over 20 samples, beside the other four corners
-       (``doc/design_checks.rst`` section 3).
+     - ``make drift-high-supply``, the first step of ``make
+       drift-corners``: bench ``drift`` at slow_cold with ``--at vdd=1.32``
+       over 20 samples on the revised amplifier, 0.356 to 0.535 uW
+       (``doc/design_checks.rst`` section 3.2).
    * - G4
      - low
      - The headroom records came from the schematic of commit 85d6400. On
@@ -478,5 +480,5 @@ revised design must carry. The table gives them in the same form.
      - The 0.25 uW bar is judged on the nominal design, and the spread over
        20 samples is recorded beside it.
      - Own row ``supply_zero`` on the nominal design. The spread of bench
-       ``supply`` over 20 samples at typ (``make supply-spread``,
-       ``doc/design_checks.rst`` section 9).
+       ``supply`` over 20 samples at typ (``make supply-spread``), recorded
+       in ``doc/design_notes.rst`` section 2.10.
