@@ -176,6 +176,12 @@ the same bench on commit d60f508, with the first amplifier, gave 0.300 uW,
 because OUT moved 1.98 mV from -20 to 85 C there against 3.04 mV with the
 revised amplifier.
 
+The amplifier of commit f453895 had a sink coupling capacitor CB of 50 um,
+which the final amplifier of commit f70c332 cuts to 30 um. CB sets no DC
+level. A nominal run of the same bench on commit f70c332 gave 0.457 uW
+again, with the same zero-input levels to 1 uV, so the samples above stand
+for the final amplifier.
+
 4 Output window over mismatch at the cold corners
 =================================================
 
@@ -272,6 +278,12 @@ schematic's figure, because the drawn base net carries less capacitance
 than the schematic had planned and the base drive is higher (section 2).
 That leaves 55 mV to the 0.60 V floor of the input pair at fast_cold. OUT
 at -15 dBm is lower than on the schematic for the same reason.
+
+The amplifier of commit a33ff2a had a sink coupling capacitor CB of 50 um,
+which the final amplifier of commit f70c332 cuts to 30 um. Samples 1 and 2
+at VREF 0.90 V were run again on commit f70c332. The zero-input output, the
+first op-amp output and COLD came out the same to 1 uV, and OUT at -15 dBm
+0.5 mV lower, so the table stands for the final amplifier within 1 mV.
 
 5 Overload at 0 dBm
 ===================

@@ -104,6 +104,33 @@ took 121.4 CPU-min. The miss stands on the pending list as
 `ci_cpu_budget`, with each bench's time in `doc/design_notes.rst` section
 6.6.
 
+### 3.2 Main job
+
+The main job, `make`, runs both transfer staircases at the typical corner on
+the extracted core and pair and plots them. The figure below is its plot on
+commit 9e8aaa2, which carries the revised amplifier. Its title names that
+commit, and `make doc-transfer` copies the last main job's plot into `doc/`.
+
+![transfer at the typical corner](doc/transfer_typ.png)
+
+CPU time on this machine varies with the load of other runs, so each timing
+of the main job is given with the host reference beside it. The reference is
+`signoff sim signoff/labsqd.toml startup --corner typ` on a clone of commit
+fcb9fbb, which takes 0.25 CPU-min (15 CPU-s) on the slower host of the CI
+runs. The table gives wall time and user plus system time from
+`/usr/bin/time` around `make JOBS=2`, with the Python environment already
+built, and the CPU time scaled to the slower host by the reference.
+
+| commit | amplifier | host | wall time | CPU time | reference | CPU time on the slower host |
+|--------|-----------|------|-----------|----------|-----------|-----------------------------|
+| fcb9fbb | first | slower host | 20 min 21 s | 34 CPU-min | 15 CPU-s | 34 CPU-min |
+| 73b93f6 | first | this machine | 21 min 50 s | 37.9 CPU-min | 20.2 to 21.4 CPU-s | 27 to 28 CPU-min |
+| 9e8aaa2 | revised | this machine | 21 min 13 s | 37.0 CPU-min | 16.9 to 22.7 CPU-s | 24 to 33 CPU-min |
+
+The references of the last two rows were run within minutes of each main
+job. The main job prints a line at the start and the end of its
+staircase run, and the two staircases take most of its time.
+
 ### 3.3 Design checks
 
 The design checks outside CI are recorded in `doc/design_checks.rst`: the
@@ -113,12 +140,6 @@ contributions, the crossed corners, the overload burst and the model curves.
 The load trade, the chain check, the model's fits and the CPU time of each
 bench are in `doc/design_notes.rst`.
 
-The figure below is the transfer at the typical corner on the extracted
-core and pair. Its title names the commit of the main job that made it, and
-`make doc-transfer` copies the last main job's plot into `doc/`.
-
-![transfer at the typical corner](doc/transfer_typ.png)
-
 ## 4 Set-up
 
 Two commands set up and run everything on a fresh machine of this kind, from
@@ -127,7 +148,7 @@ the project's root.
 | command | what it does |
 |---------|--------------|
 | `bash .ci/run` | installs the packages, then passes the tests (`make test`): pytest on the measurement package, the layouts and their extraction, and `signoff run` on each configuration in `signoff/`; it ends by printing the pending list and its own CPU time |
-| `make` | the main job: checks the kit under `PDK_ROOT`, draws and extracts the core and the pair, runs both transfer staircases side by side at the typical corner with a line at the start and end of the run, and plots them to `build/transfer_typ.png`; on commit fcb9fbb it took 20 min 21 s of wall time and 34 CPU-min on a host where `signoff sim signoff/labsqd.toml startup --corner typ` takes 0.25 CPU-min |
+| `make` | the main job: checks the kit under `PDK_ROOT`, draws and extracts the core and the pair, runs both transfer staircases side by side at the typical corner with a line at the start and end of the run, and plots them to `build/transfer_typ.png`; on commit 9e8aaa2 it took 21 min 13 s of wall time and 37.0 CPU-min with `JOBS=2`, about 24 to 33 CPU-min on the slower host (section 3.2) |
 
 Both build the Python environment in `build/venv` from `requirements.txt`
 when it is missing, and every make target that runs a bench does the same.
