@@ -281,9 +281,10 @@ at -15 dBm is lower than on the schematic for the same reason.
 
 The amplifier of commit a33ff2a had a sink coupling capacitor CB of 50 um,
 which the final amplifier of commit f70c332 cuts to 30 um. Samples 1 and 2
-at VREF 0.90 V were run again on commit f70c332. The zero-input output, the
-first op-amp output and COLD came out the same to 1 uV, and OUT at -15 dBm
-0.5 mV lower, so the table stands for the final amplifier within 1 mV.
+at VREF 0.90 V were run again on commit f70c332. The zero-input levels of
+OUT, the first op-amp output and COLD came out the same to 1 uV, COLD at
+-15 dBm 9 uV lower and OUT at -15 dBm 0.5 mV lower, so the table stands for
+the final amplifier within 1 mV.
 
 5 Overload at 0 dBm
 ===================
