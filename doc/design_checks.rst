@@ -14,7 +14,9 @@ The runs below are make targets outside CI, because each takes longer than
 CI can spend or checks a case that no locked row covers. Each section names
 the command that made its figures and the netlist it ran on, the schematic
 with the estimated wire loads of the top cell or the extracted core and
-pair.
+pair. Sections 3.2, 4.2 and 7.2 ran on the extracted core and pair with the
+revised amplifier, whose op-amps have a class-AB output. The other sections
+ran with the first amplifier.
 
 2 RF port at 61.5 GHz
 =====================

@@ -1036,3 +1036,18 @@ labsqd design notes
    11 to 12, above the 15 CPU-s of the slower host of the CI runs. Every
    timing of this section is therefore given with a reference run made
    beside it, and is scaled to the slower host by the ratio of the two.
+
+10.5 Supply bench refused at the crossed corners
+   Bench ``supply`` refers the zero's shift to the input by the responsivity
+   of one of the five locked corners, looked up by the corner's name. At the
+   crossed corners, whose names differ, its post script stops with no
+   figure, so the crossed configuration runs ``step`` but not ``supply``.
+   The zero's shift at the crossed corners has no record.
+
+10.6 Drift at slow and cold at 1.32 V rose with the revised amplifier
+   Over 20 samples at slow_cold with VDD at 1.32 V the revised amplifier
+   gives 0.356 to 0.535 uW, within the 1 uW limit, and 0.457 uW on the
+   nominal design against 0.300 uW with the first amplifier. Its
+   zero-input output moves 3.04 mV from -20 to 85 C there, against 1.98 mV
+   before. No fix is needed for the limit, and the figure is recorded in
+   ``doc/design_checks.rst`` section 3.2.

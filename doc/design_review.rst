@@ -367,8 +367,11 @@ not known yet, the row or record that will carry it is named.
      - The window and the crossed corners are run again on the extracted
        core and pair and the revised amplifier. The crossed configuration
        takes the extracted cells of the models configuration.
-     - ``make window`` and ``make crossed`` (``doc/design_checks.rst``
-       sections 4 and 7).
+     - ``make window`` at fast_cold on commit a33ff2a, COLD at -15 dBm at
+       least 0.655 V over 20 samples, and ``make crossed`` on commit
+       f70c332 (``doc/design_checks.rst`` sections 4.2 and 7.2). The
+       slow_cold half of ``make window`` has not run on the revised
+       amplifier.
    * - G5
      - medium
      - Power-down drew 5.7 to 16.6 uA. A1's output is pulled to VDD, and
@@ -407,7 +410,9 @@ not known yet, the row or record that will carry it is named.
        README gives the duration of the main job with its host.
      - ``tests/test_make.py``: ``make``, ``make layout`` and ``make window``
        with ``PDK_ROOT`` on a missing folder must stop with that message and
-       leave ``build/`` as it was.
+       leave ``build/`` as it was. The main job on commit 9e8aaa2 took
+       21 min 13 s and 37.0 CPU-min with ``JOBS=2``, which the README gives
+       with the host reference (section 3.2).
    * - G8
      - low
      - The datasheet gave no RFIN impedance, no supply rejection, no

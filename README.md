@@ -140,6 +140,14 @@ contributions, the crossed corners, the overload burst and the model curves.
 The load trade, the chain check, the model's fits and the CPU time of each
 bench are in `doc/design_notes.rst`.
 
+Three checks were run again on the extracted core and pair with the revised
+amplifier. Drift over 20 samples at slow_cold with VDD at 1.32 V reaches
+0.535 uW at worst. The output window over 20 samples at fast_cold keeps
+every limit, with COLD at -15 dBm at least 0.655 V against the 0.60 V floor
+of the input pair. The crossed corners are in section 7.2 of the record. The
+slow_cold half of `make window` and the other drift corners have not run on
+the revised amplifier.
+
 ## 4 Set-up
 
 Two commands set up and run everything on a fresh machine of this kind, from
