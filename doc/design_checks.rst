@@ -528,6 +528,120 @@ closest approach is the first op-amp output at slow and cold at 1.32 V,
 samples at VREF 0.88 V. The lowest collector at -15 dBm is 0.685 V, at ss
 with bcs and -20 C, against the 0.60 V floor of the input pair.
 
+7.2 Extracted core and pair with the revised amplifier
+------------------------------------------------------
+
+``make crossed`` was run again on commit f70c332, with the extracted core
+and pair and the final revised amplifier, and with bench ``step`` added
+(zero input, then -15 dBm, with the 2 pF load). Its 30 runs took 19 min of
+wall time and 35.0 CPU-min with two runs at a time. The first table gives the figures of the bias
+and the amplifier at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - start-up (us)
+     - power-down supply (uA)
+     - phase margin (deg)
+     - lesser op-amp gain (dB)
+     - step settling (ns)
+     - step overshoot (%)
+   * - slow_cold_high
+     - 1.75
+     - 0.017
+     - 73.5
+     - 53.2
+     - 40.5
+     - 0.014
+   * - fast_hot_low
+     - 1.96
+     - 0.592
+     - 65.5
+     - 54.1
+     - 27.8
+     - 1.547
+   * - ss_bcs_cold
+     - 1.39
+     - 0.014
+     - 64.4
+     - 57.5
+     - 22.8
+     - 1.716
+   * - ss_bcs_hot
+     - 1.53
+     - 0.059
+     - 66.5
+     - 53.6
+     - 28.5
+     - 1.327
+   * - ff_wcs_cold
+     - 1.68
+     - 0.007
+     - 73.4
+     - 59.2
+     - 39.5
+     - 0.012
+   * - ff_wcs_hot
+     - 1.87
+     - 0.613
+     - 73.4
+     - 45.5
+     - 43.3
+     - 0.024
+
+The second table gives the headroom figures of the core and the first
+op-amp at VREF 0.89 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - VDD minus A1 (mV)
+     - VDD minus OUT at zero input (mV)
+     - COLD at -15 dBm (V)
+     - OUT at -15 dBm (V)
+   * - slow_cold_high
+     - 102.5
+     - 423.8
+     - 0.949
+     - 0.414
+   * - fast_hot_low
+     - 259.8
+     - 183.9
+     - 0.761
+     - 0.645
+   * - ss_bcs_cold
+     - 249.8
+     - 185.9
+     - 0.642
+     - 0.266
+   * - ss_bcs_hot
+     - 259.8
+     - 183.8
+     - 0.748
+     - 0.605
+   * - ff_wcs_cold
+     - 221.6
+     - 186.1
+     - 0.725
+     - 0.459
+   * - ff_wcs_hot
+     - 111.0
+     - 421.0
+     - 1.039
+     - 0.701
+
+Every block works at every crossing, and start-up, power-down supply, phase
+margin, step settling and overshoot keep the limits of their rows. The
+lesser op-amp gain is 45.5 to 59.2 dB, below the 70 dB of row
+``opamp_gain`` at every crossing, as at the locked corners
+(``doc/design_notes.rst`` section 2.6). The largest overshoot is 1.716% at
+ss with bcs and -20 C, close to the 2% limit. The lowest collector at
+-15 dBm is 0.642 V at the same crossing, 43 mV below the schematic's
+0.685 V, which leaves 42 mV to the 0.60 V floor of the input pair and
+confirms finding G4 on the revised amplifier.
+
 8 Model curves
 ==============
 
