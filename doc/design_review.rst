@@ -369,7 +369,8 @@ not known yet, the row or record that will carry it is named.
        takes the extracted cells of the models configuration.
      - ``make window`` at fast_cold on commit a33ff2a, COLD at -15 dBm at
        least 0.655 V over 20 samples, and ``make crossed`` on commit
-       f70c332 (``doc/design_checks.rst`` sections 4.2 and 7.2). The
+       f70c332, 0.642 V at ss, bcs and -20 C (``doc/design_checks.rst``
+       sections 4.2 and 7.2). The
        slow_cold half of ``make window`` has not run on the revised
        amplifier.
    * - G5
