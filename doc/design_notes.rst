@@ -1020,22 +1020,24 @@ labsqd design notes
    was then checked against the Makefile.
 
 10.3 Design checks over mismatch cost more than an hour
-   One run of bench ``window`` takes about 110 CPU-s on this machine and one
-   of ``drift`` about 140 CPU-s, at a low load. ``make window`` runs 80 of
-   them and ``make drift-corners`` 100, so with two runs at a time they take
-   about 80 and 120 min. The window target now runs fast_cold first, where
-   both the collector and the zero-input output come closest to their
-   limits, and drift at slow and cold at 1.32 V has its own target,
-   ``make drift-high-supply``, so that the crossing of finding G3 can run
-   alone.
+   With two runs at a time on this machine, the 40 runs of the fast_cold
+   half of ``make window`` took 46 min 26 s on commit a33ff2a, and the 21
+   runs of ``make drift-high-supply`` 31 min 12 s and 61.3 CPU-min on
+   commit f453895. The whole of ``make window`` therefore takes about
+   95 min, and ``make drift-corners``, with 105 runs, about 2.5 h. The
+   window target now runs fast_cold first, where both the collector and the
+   zero-input output come closest to their limits, and drift at slow and
+   cold at 1.32 V has its own target, ``make drift-high-supply``, so that
+   the crossing of finding G3 can run alone.
 
 10.4 Reference time of this machine
    CPU time on this machine depends on the load that other runs put on it.
    The host reference, ``signoff sim signoff/labsqd.toml startup --corner
-   typ`` on a clone of commit fcb9fbb, took 20.2 and 21.4 CPU-s at a load of
-   11 to 12, above the 15 CPU-s of the slower host of the CI runs. Every
-   timing of this section is therefore given with a reference run made
-   beside it, and is scaled to the slower host by the ratio of the two.
+   typ`` on a clone of commit fcb9fbb, took 16.9 to 22.7 CPU-s in six runs
+   between 18:00 and 20:00 UTC at loads of 4 to 12, above the 15 CPU-s of
+   the slower host of the CI runs. The main job is therefore timed with
+   reference runs made within minutes of it, and scaled to the slower host
+   by their ratio (README section 3.2).
 
 10.5 Supply bench refused at the crossed corners
    Bench ``supply`` refers the zero's shift to the input by the responsivity
