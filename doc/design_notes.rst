@@ -1034,8 +1034,8 @@ labsqd design notes
    CPU time on this machine depends on the load that other runs put on it.
    The host reference, ``signoff sim signoff/labsqd.toml startup --corner
    typ`` on a clone of commit fcb9fbb, took 16.9 to 22.7 CPU-s in six runs
-   between 18:00 and 20:00 UTC at loads of 4 to 12, above the 15 CPU-s of
-   the slower host of the CI runs. The main job is therefore timed with
+   at loads of 4 to 12, above the 15 CPU-s of the slower host of the CI
+   runs. The main job is therefore timed with
    reference runs made within minutes of it, and scaled to the slower host
    by their ratio (README section 3.2).
 
