@@ -14,7 +14,9 @@ The runs below are make targets outside CI, because each takes longer than
 CI can spend or checks a case that no locked row covers. Each section names
 the command that made its figures and the netlist it ran on, the schematic
 with the estimated wire loads of the top cell or the extracted core and
-pair.
+pair. Sections 3.2, 4.2 and 7.2 ran on the extracted core and pair with the
+revised amplifier, whose op-amps have a class-AB output. The other sections
+ran with the first amplifier.
 
 2 RF port at 61.5 GHz
 =====================
@@ -84,6 +86,9 @@ less than 0.06 dB. The first core, with RB of 3 kOhm, Cc of 20 um, Rt of
 3 Drift over mismatch at every corner
 =====================================
 
+3.1 Corners of the locked configuration
+---------------------------------------
+
 CI runs the drift row over 20 fixed-seed mismatch samples at typ alone. The
 drift bench was run over the same 20 samples at the other four corners
 (``make drift-corners``, which is ``signoff sim signoff/labsqd.toml drift
@@ -137,8 +142,53 @@ estimate used the schematic, whose 20 samples are other draws than those of
 the extraction, which has a device for every finger. The zero-input output
 has a sigma of 21 to 28 mV over the corners.
 
+3.2 Slow and cold at the top of the supply
+------------------------------------------
+
+The drift bench was also run at slow_cold with VDD at 1.32 V, where the
+first op-amp output sits highest, over the same 20 samples (``make
+drift-high-supply``, which is ``signoff sim signoff/labsqd.toml drift
+--corner slow_cold --at vdd=1.32 --samples 20``). It ran on commit f453895
+with the extracted core and pair and the revised amplifier, 21 runs in
+31 min 12 s of wall time and 61.3 CPU-min with two runs at a time. The
+table gives the nominal figures and the range over the samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - nominal
+     - 20 samples
+   * - drift (uW)
+     - 0.457
+     - 0.356 to 0.535
+   * - zero-input OUT at -20 C (V)
+     - 0.896
+     - 0.859 to 0.919
+   * - responsivity at -20 C (kV/W)
+     - 13.42
+     - 12.68 to 13.80
+   * - responsivity at 85 C (kV/W)
+     - 6.66
+     - 6.34 to 6.86
+
+Every sample keeps the 1 uW limit, and the worst leaves 0.465 uW to spare.
+The nominal drift is higher than with the first amplifier. A nominal run of
+the same bench on commit d60f508, with the first amplifier, gave 0.300 uW,
+because OUT moved 1.98 mV from -20 to 85 C there against 3.04 mV with the
+revised amplifier.
+
+The amplifier of commit f453895 had a sink coupling capacitor CB of 50 um,
+which the final amplifier of commit f70c332 cuts to 30 um. CB sets no DC
+level. A nominal run of the same bench on commit f70c332 gave 0.457 uW
+again, with the same zero-input levels to 1 uV, so the samples above stand
+for the final amplifier.
+
 4 Output window over mismatch at the cold corners
 =================================================
+
+4.1 Schematic of the first amplifier
+------------------------------------
 
 The window bench was run over 20 fixed-seed mismatch samples at slow_cold and
 fast_cold, each at VREF 0.88 V and 0.90 V (``make window``, which is
@@ -187,6 +237,56 @@ at slow_cold and 23 mV at fast_cold. The closest approach is 116 mV below
 VDD at fast_cold with VREF 0.90 V, which leaves 16 mV, under one sigma, to
 the 100 mV limit. The lowest collector at -15 dBm is 0.682 V at fast_cold,
 against 0.636 V in the first core, whose base drive was about 1 dB higher.
+
+4.2 Extracted core and pair with the revised amplifier
+------------------------------------------------------
+
+The same bench was run over the same 20 samples at fast_cold, at both VREF
+ends, on commit a33ff2a with the extracted core and pair and the revised
+amplifier with its class-AB output (``make window``, 40 runs in 46 min 26 s
+of wall time with two runs at a time). The slow_cold half of the target was
+stopped at its start for time and has no record on the revised amplifier.
+The table gives the range over the 20 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - fast_cold, VREF 0.88 V
+     - fast_cold, VREF 0.90 V
+   * - VDD minus OUT at zero input (mV)
+     - at least 100
+     - 172.3 to 235.7
+     - 152.6 to 215.8
+   * - OUT at -15 dBm (V)
+     - at least 0.1
+     - 0.306 to 0.367
+     - 0.326 to 0.387
+   * - COLD at -15 dBm (V)
+     - at least 0.60
+     - 0.655 to 0.681
+     - 0.655 to 0.681
+   * - VDD minus the first op-amp output (mV)
+     - at least 50
+     - 229.5 to 275.3
+     - 239.4 to 285.2
+
+Every sample keeps every limit. The zero-input output has a sigma of
+18.7 mV, against 23 mV on the schematic with the first amplifier, and its
+closest approach is 152.6 mV below VDD with VREF 0.90 V, 2.8 sigma above
+the limit. The lowest collector at -15 dBm is 0.655 V, 27 mV below the
+schematic's figure, because the drawn base net carries less capacitance
+than the schematic had planned and the base drive is higher (section 2).
+That leaves 55 mV to the 0.60 V floor of the input pair at fast_cold. OUT
+at -15 dBm is lower than on the schematic for the same reason.
+
+The amplifier of commit a33ff2a had a sink coupling capacitor CB of 50 um,
+which the final amplifier of commit f70c332 cuts to 30 um. Samples 1 and 2
+at VREF 0.90 V were run again on commit f70c332. The zero-input levels of
+OUT, the first op-amp output and COLD came out the same to 1 uV, COLD at
+-15 dBm 9 uV lower and OUT at -15 dBm 0.5 mV lower, so the table stands for
+the final amplifier within 1 mV.
 
 5 Overload at 0 dBm
 ===================
@@ -349,6 +449,9 @@ base-drive loss stays within 0.3 dB at typ.
 7 Crossed corners
 =================
 
+7.1 Schematic of the first amplifier
+------------------------------------
+
 Each block's shortest benches were run once at the crossings that the
 specification's ranges allow, with the configuration
 ``signoff/crossed/labsqd_crossed.toml`` (``make crossed``). Its corners are
@@ -424,6 +527,120 @@ closest approach is the first op-amp output at slow and cold at 1.32 V,
 95.8 mV below VDD at VREF 0.89 V, which row ``a1_rail`` covers over 20
 samples at VREF 0.88 V. The lowest collector at -15 dBm is 0.685 V, at ss
 with bcs and -20 C, against the 0.60 V floor of the input pair.
+
+7.2 Extracted core and pair with the revised amplifier
+------------------------------------------------------
+
+``make crossed`` was run again on commit f70c332, with the extracted core
+and pair and the final revised amplifier, and with bench ``step`` added
+(zero input, then -15 dBm, with the 2 pF load). Its 30 runs took 19 min of
+wall time and 35.0 CPU-min with two runs at a time. The first table gives the figures of the bias
+and the amplifier at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - start-up (us)
+     - power-down supply (uA)
+     - phase margin (deg)
+     - lesser op-amp gain (dB)
+     - step settling (ns)
+     - step overshoot (%)
+   * - slow_cold_high
+     - 1.75
+     - 0.017
+     - 73.5
+     - 53.2
+     - 40.5
+     - 0.014
+   * - fast_hot_low
+     - 1.96
+     - 0.592
+     - 65.5
+     - 54.1
+     - 27.8
+     - 1.547
+   * - ss_bcs_cold
+     - 1.39
+     - 0.014
+     - 64.4
+     - 57.5
+     - 22.8
+     - 1.716
+   * - ss_bcs_hot
+     - 1.53
+     - 0.059
+     - 66.5
+     - 53.6
+     - 28.5
+     - 1.327
+   * - ff_wcs_cold
+     - 1.68
+     - 0.007
+     - 73.4
+     - 59.2
+     - 39.5
+     - 0.012
+   * - ff_wcs_hot
+     - 1.87
+     - 0.613
+     - 73.4
+     - 45.5
+     - 43.3
+     - 0.024
+
+The second table gives the headroom figures of the core and the first
+op-amp at VREF 0.89 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - VDD minus A1 (mV)
+     - VDD minus OUT at zero input (mV)
+     - COLD at -15 dBm (V)
+     - OUT at -15 dBm (V)
+   * - slow_cold_high
+     - 102.5
+     - 423.8
+     - 0.949
+     - 0.414
+   * - fast_hot_low
+     - 259.8
+     - 183.9
+     - 0.761
+     - 0.645
+   * - ss_bcs_cold
+     - 249.8
+     - 185.9
+     - 0.642
+     - 0.266
+   * - ss_bcs_hot
+     - 259.8
+     - 183.8
+     - 0.748
+     - 0.605
+   * - ff_wcs_cold
+     - 221.6
+     - 186.1
+     - 0.725
+     - 0.459
+   * - ff_wcs_hot
+     - 111.0
+     - 421.0
+     - 1.039
+     - 0.701
+
+Every block works at every crossing, and start-up, power-down supply, phase
+margin, step settling and overshoot keep the limits of their rows. The
+lesser op-amp gain is 45.5 to 59.2 dB, below the 70 dB of row
+``opamp_gain`` at every crossing, as at the locked corners
+(``doc/design_notes.rst`` section 2.6). The largest overshoot is 1.716% at
+ss with bcs and -20 C, close to the 2% limit. The lowest collector at
+-15 dBm is 0.642 V at the same crossing, 43 mV below the schematic's
+0.685 V, which leaves 42 mV to the 0.60 V floor of the input pair and
+confirms finding G4 on the revised amplifier.
 
 8 Model curves
 ==============

@@ -999,3 +999,57 @@ labsqd design notes
    each step with the second op-amp's feedback factor doubled, and the tail
    fit could not read the sweep. The bench then prints no ``err_db``, which
    fails row ``model``, and still prints the model's own figures.
+
+10 Records and design checks
+============================
+
+10.1 Runs named by a tag
+   The plots and records name their run with ``git describe --always``,
+   which prefers a reachable annotated tag to the commit. Once the revised
+   amplifier was merged with its tags, a plot would have named a tag and a
+   count of commits instead of the commit that made it. The run name now
+   leaves every tag out, and ``tests/test_make.py`` checks it in a scratch
+   repository that holds an annotated tag.
+
+10.2 Review table named missing targets
+   Finding R3 of ``doc/design_review.rst`` named ``make drift-fast-hot``,
+   which ``make drift-corners`` had replaced, and finding S5 named
+   ``make supply-spread``, which did not exist yet. R3 now names
+   ``make drift-corners``, and target ``supply-spread`` runs bench
+   ``supply`` over 20 samples at typ. Every ``make`` name in the documents
+   was then checked against the Makefile.
+
+10.3 Design checks over mismatch cost more than an hour
+   With two runs at a time on this machine, the 40 runs of the fast_cold
+   half of ``make window`` took 46 min 26 s on commit a33ff2a, and the 21
+   runs of ``make drift-high-supply`` 31 min 12 s and 61.3 CPU-min on
+   commit f453895. The whole of ``make window`` therefore takes about
+   95 min, and ``make drift-corners``, with 105 runs, about 2.5 h. The
+   window target now runs fast_cold first, where both the collector and the
+   zero-input output come closest to their limits, and drift at slow and
+   cold at 1.32 V has its own target, ``make drift-high-supply``, so that
+   the crossing of finding G3 can run alone.
+
+10.4 Reference time of this machine
+   CPU time on this machine depends on the load that other runs put on it.
+   The host reference, ``signoff sim signoff/labsqd.toml startup --corner
+   typ`` on a clone of commit fcb9fbb, took 16.9 to 22.7 CPU-s in six runs
+   at loads of 4 to 12, above the 15 CPU-s of the slower host of the CI
+   runs. The main job is therefore timed with
+   reference runs made within minutes of it, and scaled to the slower host
+   by their ratio (README section 3.2).
+
+10.5 Supply bench refused at the crossed corners
+   Bench ``supply`` refers the zero's shift to the input by the responsivity
+   of one of the five locked corners, looked up by the corner's name. At the
+   crossed corners, whose names differ, its post script stops with no
+   figure, so the crossed configuration runs ``step`` but not ``supply``.
+   The zero's shift at the crossed corners has no record.
+
+10.6 Drift at slow and cold at 1.32 V rose with the revised amplifier
+   Over 20 samples at slow_cold with VDD at 1.32 V the revised amplifier
+   gives 0.356 to 0.535 uW, within the 1 uW limit, and 0.457 uW on the
+   nominal design against 0.300 uW with the first amplifier. Its
+   zero-input output moves 3.04 mV from -20 to 85 C there, against 1.98 mV
+   before. No fix is needed for the limit, and the figure is recorded in
+   ``doc/design_checks.rst`` section 3.2.

@@ -58,6 +58,14 @@ The top cell `labsqd` has six ports.
 
 ## 3 Results
 
+### 3.1 Sign-off run
+
+This section gives the figures of the last whole CI run. That run was made
+before the amplifier revision, so the revised amplifier's own rows
+`supply_zero`, `step_settle`, `step_overshoot`, `pd_supply` and `opamp_gain`
+have no CI figure here yet, and the figures of the amplifier below are those
+of the earlier amplifier.
+
 The datasheet, `doc/datasheet.rst`, gives every figure of the detector with
 its corner, its source (extracted layout, schematic or model) and the run
 that made it. Its figures come from one run of `bash .ci/run` on a clean
@@ -96,6 +104,35 @@ took 121.4 CPU-min. The miss stands on the pending list as
 `ci_cpu_budget`, with each bench's time in `doc/design_notes.rst` section
 6.6.
 
+### 3.2 Main job
+
+The main job, `make`, runs both transfer staircases at the typical corner on
+the extracted core and pair and plots them. The figure below is its plot on
+commit 9e8aaa2, which carries the revised amplifier. Its title names that
+commit, and `make doc-transfer` copies the last main job's plot into `doc/`.
+
+![transfer at the typical corner](doc/transfer_typ.png)
+
+CPU time on this machine varies with the load of other runs, so each timing
+of the main job is given with the host reference beside it. The reference is
+`signoff sim signoff/labsqd.toml startup --corner typ` on a clone of commit
+fcb9fbb, which takes 0.25 CPU-min (15 CPU-s) on the slower host of the CI
+runs. The table gives wall time and user plus system time from
+`/usr/bin/time` around `make JOBS=2`, with the Python environment already
+built, and the CPU time scaled to the slower host by the reference.
+
+| commit | amplifier | host | wall time | CPU time | reference | CPU time on the slower host |
+|--------|-----------|------|-----------|----------|-----------|-----------------------------|
+| fcb9fbb | first | slower host | 20 min 21 s | 34 CPU-min | 15 CPU-s | 34 CPU-min |
+| 73b93f6 | first | this machine | 21 min 50 s | 37.9 CPU-min | 20.2 to 21.4 CPU-s | 27 to 28 CPU-min |
+| 9e8aaa2 | revised | this machine | 21 min 13 s | 37.0 CPU-min | 16.9 to 22.7 CPU-s | 24 to 33 CPU-min |
+
+The references of the last two rows were run within minutes of each main
+job. The main job prints a line at the start and the end of its
+staircase run, and the two staircases take most of its time.
+
+### 3.3 Design checks
+
 The design checks outside CI are recorded in `doc/design_checks.rst`: the
 RF port, drift over 20 samples at every corner (worst 0.73 uW at fast_hot),
 the output window over 20 samples at both cold corners, the noise
@@ -103,10 +140,15 @@ contributions, the crossed corners, the overload burst and the model curves.
 The load trade, the chain check, the model's fits and the CPU time of each
 bench are in `doc/design_notes.rst`.
 
-The figure below is the transfer at the typical corner on the extracted
-core and pair, made by the main job (`make`) on commit 4ecb825.
-
-![transfer at the typical corner](doc/transfer_typ.png)
+Three checks were run again on the extracted core and pair with the revised
+amplifier. Drift over 20 samples at slow_cold with VDD at 1.32 V reaches
+0.535 uW at worst. The output window over 20 samples at fast_cold keeps
+every limit, with COLD at -15 dBm at least 0.655 V against the 0.60 V floor
+of the input pair. At the crossed corners every block works and every row
+limit holds but the 70 dB of op-amp gain, which the locked corners miss
+too, and COLD at -15 dBm comes within 42 mV of that floor at ss, bcs and
+-20 C. The slow_cold half of `make window` and the other drift corners have not run on
+the revised amplifier.
 
 ## 4 Set-up
 
@@ -116,7 +158,7 @@ the project's root.
 | command | what it does |
 |---------|--------------|
 | `bash .ci/run` | installs the packages, then passes the tests (`make test`): pytest on the measurement package, the layouts and their extraction, and `signoff run` on each configuration in `signoff/`; it ends by printing the pending list and its own CPU time |
-| `make` | the main job: draws and extracts the core and the pair, runs both transfer staircases at the typical corner, and plots them to `doc/transfer_typ.png`; it took 8 min 30 s of wall time and 15 CPU-min on the host of the earlier runs, because the two staircases run side by side |
+| `make` | the main job: checks the kit under `PDK_ROOT`, draws and extracts the core and the pair, runs both transfer staircases side by side at the typical corner with a line at the start and end of the run, and plots them to `build/transfer_typ.png`; on commit 9e8aaa2 it took 21 min 13 s of wall time and 37.0 CPU-min with `JOBS=2`, about 24 to 33 CPU-min on the slower host (section 3.2) |
 
 Both build the Python environment in `build/venv` from `requirements.txt`
 when it is missing, and every make target that runs a bench does the same.
@@ -137,7 +179,9 @@ The design checks are make targets. The table lists them.
 | `make curves` | the model fitted at the five corners, each at -20, 27 and 85 C, with the transfer from -50 to 0 dBm and the noise density |
 | `make datasheet` | the datasheet plots `doc/datasheet_*.png` and the corner table, from the runs of `make curves` |
 | `make window` | output window over 20 samples at both cold corners and both VREF ends |
-| `make drift-corners` | drift over 20 samples at the four corners that CI runs without samples |
+| `make drift-corners` | drift over 20 samples at the four corners that CI runs without samples, after `make drift-high-supply` |
+| `make drift-high-supply` | drift over 20 samples at slow_cold with VDD at 1.32 V, where the first op-amp sits highest |
+| `make supply-spread` | the zero-input shift over the supply range over 20 samples at typ |
 | `make crossed` | each block's shortest benches at the crossed corners of `signoff/crossed/labsqd_crossed.toml` |
 | `make a1-rail` | row `a1_rail` alone |
 | `make port` | return loss and base drive at 61.5 GHz |
@@ -145,6 +189,22 @@ The design checks are make targets. The table lists them.
 | `make chain` | a square-law current injected at COLD, read through both staircases |
 | `make noise-table` | `.noise` contributions by device group at typ and slow_hot |
 | `make load-trade` | load conductance, hold pole, carrier steps and zero-input spread of the load |
+
+Each design-check target prints the start, the end and the elapsed seconds of
+every bench it runs, and fails when any bench fails. `JOBS=N` sets the cores
+that each bench may use (all by default), and `SAMPLES=N` the mismatch
+samples of the window, drift and supply targets (20 by default). A target that reads the kit stops
+with a message that names `PDK_ROOT` and the path it looked for, before it
+deletes anything under `build/`.
+
+The plots in `doc/` are made by the targets in the table, and each names the
+commit of its run in its title or footer.
+
+| target | plots |
+|--------|-------|
+| `make doc-transfer` | `doc/transfer_typ.png`, copied from the last run of `make` |
+| `make doc-layout` | `doc/core_layout.png` and `doc/pair_layout.png`, with a scale bar, the cell's size and its port names |
+| `make datasheet` | `doc/datasheet_*.png`, from the runs of `make curves` |
 
 ## 5 Files
 
