@@ -333,6 +333,44 @@ def chain(folder):
     return figures
 
 
+# ---------------------------------------------------------------- reference
+REFERENCE_SLOPES = ((-41.0, -40.0), (-29.0, -28.0), (-28.0, -27.0), (-16.0, -15.0))
+
+
+def level_slopes(change, pairs=REFERENCE_SLOPES):
+    """Local slope in dB per dB over each pair of levels that the record holds."""
+    slopes = {}
+    for low, high in pairs:
+        if low not in change or high not in change:
+            continue
+        for level in (low, high):
+            transfer.readable(change, level)
+        if change[low] <= 0.0 or change[high] <= 0.0:
+            raise MeasureError(f"the output from {low:g} to {high:g} dBm is on the wrong side of its zero-input value")
+        slopes[high] = 10.0 * np.log10(change[high] / change[low]) / (high - low)
+    return slopes
+
+
+def reference(folder):
+    _, _, change, tail = sweep(rawfile.read_one(os.path.join(folder, "reference.raw")))
+    figures = {"resp_v_per_w": transfer.responsivity(change)}
+    for level, slope in level_slopes(change).items():
+        figures[f"slope_m{-level:g}"] = slope
+    if len(figures) != 1 + len(REFERENCE_SLOPES):
+        raise MeasureError("the reference record lacks a level of its slopes")
+    figures["tail_ns"] = tail.slow_ns
+    return figures
+
+
+def reference_window(folder):
+    figures = {}
+    for name, label in (("window", ""), ("cold", "_cold"), ("hot", "_hot")):
+        _, _, change, tail = sweep(rawfile.read_one(os.path.join(folder, f"reference_{name}.raw")))
+        figures[f"resp{label}_v_per_w"] = transfer.responsivity(change)
+        figures[f"tail{label}_ns"] = tail.slow_ns
+    return figures
+
+
 BENCHES = {
     "function": function,
     "overload": overload,
@@ -346,4 +384,6 @@ BENCHES = {
     "window": window,
     "port": port,
     "rail": rail,
+    "reference": reference,
+    "reference_window": reference_window,
 }

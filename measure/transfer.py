@@ -17,15 +17,15 @@ def output_change(points, zero):
 
 
 def check_direction(change):
-    readable = [level for level in change if math.isfinite(change[level])]
-    if not readable:
+    read = [level for level in change if math.isfinite(change[level])]
+    if not read:
         raise MeasureError("no step of the record was read")
-    top = max(readable)
+    top = max(read)
     if change[top] <= 0.0:
         raise MeasureError(f"the output moves the wrong way: {change[top] * 1e3:+.4f} mV at {top:g} dBm")
 
 
-def _readable(change, level):
+def readable(change, level):
     if not math.isfinite(change[level]):
         raise MeasureError(f"the {level:g} dBm step was not read: its tail fit reaches far past its end")
 
@@ -33,7 +33,7 @@ def _readable(change, level):
 def responsivity(change, dbm=-30.0):
     if dbm not in change:
         raise MeasureError(f"the record has no {dbm:g} dBm step")
-    _readable(change, dbm)
+    readable(change, dbm)
     value = change[dbm] / power_watt(dbm)
     if value <= 0.0:
         raise MeasureError(f"the output moves the wrong way at {dbm:g} dBm")
@@ -49,7 +49,7 @@ def window(change, low, high):
         raise MeasureError(f"the steps from {low:g} to {high:g} dBm are not 1 dB apart")
 
     for level in levels:
-        _readable(change, level)
+        readable(change, level)
     values = np.array([change[level] for level in levels])
     if np.any(values <= 0.0):
         wrong = levels[int(np.argmax(values <= 0.0))]

@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 
 from cases import synthetic
-from measure import MeasureError, benches, loop, rawfile, settling, staircase, transfer
+from measure import MeasureError, benches, compare, loop, rawfile, settling, staircase, transfer
 
 LOW_LEVELS  = list(range(-47, -27))
 HIGH_LEVELS = list(range(-30, -9))
@@ -462,3 +462,99 @@ def test_port_dead_record_fails(tmp_path, dead):
     write_port(tmp_path, 0.4 + 0j, 0.3 + 0.1j, **dead)
     with pytest.raises(MeasureError, match="dead"):
         benches.port(tmp_path)
+
+
+# ---------------------------------------------------------------- reference and comparison
+REFERENCE_LEVELS = [-41, -40, -31, -30, -29, -28, -27, -18, -17, -16, -15]
+
+
+def write_reference(folder, law, drift=False):
+    folder.mkdir(parents=True)
+    if not drift:
+        write_sweep(folder, "reference", law, REFERENCE_LEVELS, 60e-9, poles=SETTLING_SLOW_HOT)
+        return
+    for name in ("window", "cold", "hot"):
+        write_single(folder, f"reference_{name}", law, hold_s=80e-9, poles=SETTLING_SLOW_HOT)
+
+
+def test_level_slopes_known_answer():
+    change = {-41.0: 1e-3, -40.0: 1e-3 * 10 ** 0.1, -16.0: 0.5, -15.0: 0.5 * 10 ** 0.05}
+    slopes = benches.level_slopes(change)
+    assert slopes == {-40.0: pytest.approx(1.0), -15.0: pytest.approx(0.5)}
+
+
+def test_level_slopes_refuse_the_wrong_side():
+    with pytest.raises(MeasureError, match="wrong side"):
+        benches.level_slopes({-41.0: -1e-3, -40.0: 1e-3})
+
+
+def test_reference_known_answer(tmp_path):
+    law = synthetic.log_knee(10e3, knee_dbm=-18.0)
+    write_reference(tmp_path / "typ", law)
+    figures = benches.reference(tmp_path / "typ")
+    truth = synthetic.expected_slopes(law, [-16, -15])[0]
+    assert figures["resp_v_per_w"] == pytest.approx(law(1e-6) / 1e-6, rel=0.002)
+    assert figures["slope_m40"] == pytest.approx(1.0, abs=0.005)
+    assert figures["slope_m15"] == pytest.approx(truth, abs=0.005)
+    assert truth < 0.97
+
+
+def test_reference_without_its_levels_fails(tmp_path):
+    (tmp_path / "typ").mkdir()
+    write_sweep(tmp_path / "typ", "reference", synthetic.square_law(10e3), [-41, -40, -30], 60e-9,
+                poles=SETTLING_TYP)
+    with pytest.raises(MeasureError, match="lacks"):
+        benches.reference(tmp_path / "typ")
+
+
+@pytest.mark.parametrize("scale, outside", [(1.005, 0), (0.5, 1)])
+def test_compare_sees_a_level_error(tmp_path, scale, outside):
+    law = synthetic.log_knee(10e3, knee_dbm=-18.0)
+    write_reference(tmp_path / "reference" / "typ", law)
+    bench = tmp_path / "transfer_low" / "typ"
+    bench.mkdir(parents=True)
+    write_low(bench, lambda power: scale * law(power), poles=SETTLING_TYP)
+    rows = compare.compare([str(tmp_path / "reference" / "typ"), str(bench)])
+    levels = {name: error for _, name, error, unit in rows if unit == "%"}
+    slopes = [error for _, _, error, unit in rows if unit != "%"]
+    assert levels["level_m30"] == pytest.approx((scale - 1) * 100, abs=0.1)
+    assert set(levels) == {"level_m41", "level_m40", "level_m31", "level_m30", "level_m29", "level_m28"}
+    assert max(abs(error) for error in slopes) < 0.005
+    assert (compare.judge(rows) > 0) == outside
+
+
+def test_compare_sees_a_bent_slope(tmp_path):
+    law = synthetic.log_knee(10e3, knee_dbm=-18.0)
+    write_reference(tmp_path / "reference" / "typ", law)
+    bench = tmp_path / "transfer_high" / "typ"
+    bench.mkdir(parents=True)
+    write_high(bench, synthetic.log_knee(10e3, knee_dbm=-24.0), poles=SETTLING_TYP)
+    rows = compare.compare([str(tmp_path / "reference" / "typ"), str(bench)])
+    slope = {name: error for _, name, error, _ in rows}["slope_m15"]
+    assert slope < -0.1
+
+
+def test_compare_drift_ends(tmp_path):
+    law = synthetic.square_law(10e3)
+    write_reference(tmp_path / "reference" / "slow_hot", law, drift=True)
+    bench = tmp_path / "drift" / "slow_hot"
+    bench.mkdir(parents=True)
+    write_drift(bench, (10.2e3, 9.9e3), (0.890, 0.8905, 0.8903))
+    rows = {name: error for _, name, error, _ in compare.compare([str(tmp_path / "reference" / "slow_hot"), str(bench)])}
+    assert rows["resp_cold"] == pytest.approx(2.0, abs=0.1)
+    assert rows["resp_hot"] == pytest.approx(-1.0, abs=0.1)
+
+
+def test_compare_refuses_mixed_corners(tmp_path):
+    for corner in ("typ", "slow_hot"):
+        (tmp_path / corner).mkdir()
+    with pytest.raises(MeasureError, match="more than one corner"):
+        compare.compare([str(tmp_path / "typ"), str(tmp_path / "slow_hot")])
+
+
+def test_compare_without_a_reference_fails(tmp_path):
+    bench = tmp_path / "transfer_low" / "typ"
+    bench.mkdir(parents=True)
+    write_low(bench, synthetic.square_law(10e3), poles=SETTLING_TYP)
+    assert compare.main([str(bench)]) == 1
+    assert compare.main([str(tmp_path / "empty")]) == 1
