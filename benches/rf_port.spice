@@ -6,7 +6,7 @@
 .param f_lo            = 61.5e9
 .param r_source        = 50
 .param rf_on           = 1
-.param carrier_points  = 10
+.param carrier_points  = 8
 .param carrier_prewarp = 1
 
 * RF tone: open-circuit amplitude for the available power in v(dbm)
