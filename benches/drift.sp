@@ -13,6 +13,7 @@ Vpd    pdsource 0 0
 .control
 * no rejected carrier steps
 option trtol = 50
+save v(dbm) v(out) v(vdd) v(idd) v(xdut.colr)
 
 option temp = -20
 tran 1n 40n 0 $&carrier_step

@@ -14,6 +14,7 @@ Vdbm   dbm 0 PWL(0n -200 5n -200 6n -30 50n -30)
 
 .control
 * release from power-down and power-down again, with no carrier
+save v(dbm) v(out) v(vdd) v(idd) v(xdut.colr) v(pd)
 tran 5n 3.1u
 let colr = v(xdut.colr)
 write function_release.raw v(dbm) v(out) v(vdd) v(idd) colr v(pd)

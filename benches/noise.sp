@@ -17,6 +17,7 @@ write noise.raw frequency onoise_spectrum
 
 * -30 dBm read by its fitted tail; no rejected carrier steps
 option trtol = 50
+save v(dbm) v(out) v(vdd) v(idd) v(xdut.colr)
 tran 1n 50n 0 $&carrier_step
 let colr = v(xdut.colr)
 write noise_tran.raw v(dbm) v(out) v(vdd) v(idd) colr

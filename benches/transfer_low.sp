@@ -18,6 +18,7 @@ Vpd    pdsource 0 0
 .control
 * no rejected carrier steps
 option trtol = 50
+save v(dbm) v(out) v(vdd) v(idd) v(xdut.colr)
 tran 1n 505n 0 $&carrier_step
 let colr = v(xdut.colr)
 write transfer_low.raw v(dbm) v(out) v(vdd) v(idd) colr

@@ -12,6 +12,7 @@ Vpd    pdsource 0 0
 .control
 * no rejected carrier steps
 option trtol = 50
+save v(dbm) v(out) v(vdd) v(idd) v(xdut.colr) v(xdut.cold) v(xdut.xamp.vo1)
 tran 1n 65n 0 $&carrier_step
 let colr = v(xdut.colr)
 let cold = v(xdut.cold)

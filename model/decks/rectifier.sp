@@ -22,6 +22,7 @@ Vdbm   dbm 0 PWL(
 .control
 * no rejected carrier steps
 option trtol = 50
+save v(dbm) v(cold) v(colr) v(vdd)
 tran 1n 145n 0 $&carrier_step
 write rectifier.raw v(dbm) v(cold) v(colr) v(vdd)
 .endc
