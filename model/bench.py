@@ -172,7 +172,11 @@ def _compare(folder, model_change):
 
 # ---------------------------------------------------------------- main
 def main(arguments):
+    unknown = [argument for argument in arguments if argument not in ("--curves", "--fits")]
+    if unknown or len(arguments) > 1:
+        raise MeasureError(f"usage: python3 -m model.bench [--curves | --fits], not {' '.join(arguments)}")
     curves = "--curves" in arguments
+    fits_only = "--fits" in arguments
     env = _environment()
     folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
@@ -213,7 +217,7 @@ def main(arguments):
         with open(os.path.join(folder, "noise.txt"), "w") as handle:
             for hertz, value in noise:
                 handle.write(f"{hertz:.6e} {value:.6e}\n")
-    else:
+    elif not fits_only:
         # A sweep that ran but cannot be read leaves err_db unprinted, which
         # fails row model, and the model's own figures still stand.
         decks.run("sweep.sp", folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ["sweep.raw"], DECK_MINUTES)

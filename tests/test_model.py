@@ -174,3 +174,16 @@ def test_model_refuses_a_missing_parameter(model_binary):
     result = subprocess.run([binary, "+params=short.params", "+levels=short.levels", "+out=short.out",
                              "+hold_ns=100", "+vref=0.89", "+vdd=1.2"], cwd=folder, capture_output=True)
     assert result.returncode != 0
+
+
+# ---------------------------------------------------------------- bench modes
+@pytest.mark.parametrize("arguments", [["--fit"], ["--fits", "--curves"], ["fits"]])
+def test_bench_refuses_an_unknown_mode(arguments):
+    with pytest.raises(MeasureError, match="usage"):
+        bench.main(arguments)
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasureError, match="not run by signoff"):
+        bench.main(["--fits"])
