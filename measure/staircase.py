@@ -22,6 +22,7 @@ TAIL_LONGEST    = 60.0       # ns, greatest time constant of a tail shape
 TAIL_OPENING    = 4          # opening steps whose tails give the shape
 TAIL_REACH      = 2.0        # greatest extrapolation, in units of the fitted window's own change
 TAIL_ITERATIONS = 1200
+SIMPLEX_SIZE    = 1e-10      # relative size of a simplex that has converged
 
 
 @dataclass
@@ -120,6 +121,14 @@ def _cost(u, change, scale, shape):
     return value if np.isfinite(value) else np.inf
 
 
+def _collapsed(points, values):
+    """True once the simplex has shrunk onto one point, where more steps move nothing."""
+    if not np.isfinite(values[-1]):
+        return False
+    size = max(float(np.max(np.abs(point - points[0]) / (np.abs(points[0]) + 1e-12))) for point in points[1:])
+    return size < SIMPLEX_SIZE and values[-1] - values[0] <= SIMPLEX_SIZE * abs(values[0])
+
+
 def _simplex(cost, start, spread):
     """Nelder-Mead minimum of cost, a fixed number of iterations from start."""
     points = [np.array(start, dtype=float)]
@@ -133,6 +142,8 @@ def _simplex(cost, start, spread):
         order = np.argsort(values)
         points = [points[i] for i in order]
         values = [values[i] for i in order]
+        if _collapsed(points, values):
+            break
         centre = np.mean(points[:-1], axis=0)
         reflected = 2.0 * centre - points[-1]
         value = cost(reflected)
