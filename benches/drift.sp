@@ -5,9 +5,8 @@
 * -----------------------------------------------------------------------------
 
 .include benches/fixture.spice
+.include benches/step_m30.spice
 
-* one -30 dBm step, read by its fitted tail
-Vdbm   dbm 0 PWL(0n -200 5n -200 6n -30 40n -30)
 Vpd    pdsource 0 0
 
 .control
@@ -16,12 +15,12 @@ option trtol = 50
 save v(dbm) v(out) v(vdd) v(idd) v(xdut.colr)
 
 option temp = -20
-tran 1n 40n 0 $&carrier_step
+tran 1n $&step_stop 0 $&carrier_step
 let colr = v(xdut.colr)
 write drift_cold.raw v(dbm) v(out) v(vdd) v(idd) colr
 
 option temp = 85
-tran 1n 40n 0 $&carrier_step
+tran 1n $&step_stop 0 $&carrier_step
 let colr = v(xdut.colr)
 write drift_hot.raw v(dbm) v(out) v(vdd) v(idd) colr
 

@@ -5,12 +5,12 @@
 * -----------------------------------------------------------------------------
 
 .include benches/fixture.spice
+.include benches/step_m30.spice
 
 .param pd_on    = 1
 .param pd_again = 3u
 .param rf_on    = 0
 Vpd    pdsource 0 DC 0 PWL(0 {vdd * pd_on} 10n {vdd * pd_on} 11n 0 {pd_again} 0 {pd_again + 1n} {vdd})
-Vdbm   dbm 0 PWL(0n -200 5n -200 6n -30 50n -30)
 
 .control
 * release from power-down and power-down again, with no carrier
@@ -26,7 +26,7 @@ alterparam rf_on = 1
 reset
 * no rejected carrier steps
 option trtol = 50
-tran 1n 50n 0 $&carrier_step
+tran 1n $&step_stop 0 $&carrier_step
 let colr = v(xdut.colr)
 write function.raw v(dbm) v(out) v(vdd) v(idd) colr v(pd)
 .endc

@@ -5,8 +5,8 @@
 * -----------------------------------------------------------------------------
 
 .include benches/fixture.spice
+.include benches/step_m30.spice
 
-Vdbm   dbm 0 PWL(0n -200 5n -200 6n -30 50n -30)
 Vpd    pdsource 0 0
 
 .control
@@ -18,7 +18,7 @@ write noise.raw frequency onoise_spectrum
 * -30 dBm read by its fitted tail; no rejected carrier steps
 option trtol = 50
 save v(dbm) v(out) v(vdd) v(idd) v(xdut.colr)
-tran 1n 50n 0 $&carrier_step
+tran 1n $&step_stop 0 $&carrier_step
 let colr = v(xdut.colr)
 write noise_tran.raw v(dbm) v(out) v(vdd) v(idd) colr
 .endc
