@@ -14,7 +14,7 @@ LEVEL_TOLERANCE = 0.005      # dB, a plateau's allowed wander
 SHORTEST_STEP   = 2e-9       # s, shorter runs are edges
 SETTLE_WINDOW   = 5e-9       # s, averaged at the end of each step
 
-TAIL_SKIP       = 12e-9      # s, edge response left out of each tail fit
+TAIL_SKIP       = 8e-9       # s, edge response left out of each tail fit
 TAIL_BIN        = 0.25e-9    # s, bin width, many carrier cycles
 TAIL_BINS_MIN   = 16         # bins a step needs for its tail fit
 TAIL_SHORTEST   = 0.2        # ns, least time constant of a tail shape
@@ -130,7 +130,7 @@ def _collapsed(points, values):
 
 
 def _simplex(cost, start, spread):
-    """Nelder-Mead minimum of cost, a fixed number of iterations from start."""
+    """Nelder-Mead minimum of cost from start, in at most a fixed number of iterations."""
     points = [np.array(start, dtype=float)]
     for index in range(len(start)):
         point = np.array(start, dtype=float)

@@ -17,15 +17,15 @@ from measure import MeasureError, benches, compare, loop, rawfile, settling, sta
 
 LOW_LEVELS  = list(range(-47, -27))
 HIGH_LEVELS = list(range(-30, -9))
-LOW_STEP    = 25e-9
-HIGH_STEP   = 30e-9
+LOW_STEP    = 15e-9
+HIGH_STEP   = 15e-9
 ROOT        = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Settling of OUT through the real amplifier: a real pole and a damped pair,
 # as the chain check reads them at typ and at slow_hot
-SETTLING_TYP      = (12.8e-9, (6.9e-9, 55e6))
-SETTLING_SLOW_HOT = (19.2e-9, (6.8e-9, 45e6))
-TWO_POLES         = (13e-9, 7.7e-9)
+SETTLING_TYP      = (5.3e-9, (3.4e-9, 44e6))
+SETTLING_SLOW_HOT = (9.1e-9, (4.1e-9, 36e6))
+TWO_POLES         = (9.1e-9, 5.3e-9)
 
 
 def write_sweep(folder, name, law, levels, step_s, **options):
@@ -41,7 +41,7 @@ def write_high(folder, law, **options):
     write_sweep(folder, "transfer_high", law, HIGH_LEVELS, HIGH_STEP, **options)
 
 
-def write_single(folder, name, law, hold_s=44e-9, **options):
+def write_single(folder, name, law, hold_s=20e-9, **options):
     corners = [(0.0, -200.0), (5e-9, -200.0), (6e-9, -30.0), (6e-9 + hold_s, -30.0)]
     synthetic.write_raw(folder / f"{name}.raw", [("Transient Analysis", synthetic.record(law, corners, **options))])
 
@@ -85,11 +85,11 @@ def test_missing_signal_fails(tmp_path):
 # ---------------------------------------------------------------- staircase reading
 def test_settled_level_of_a_single_step_known_answer():
     law = synthetic.square_law(10e3)
-    corners = [(0.0, -200.0), (5e-9, -200.0), (6e-9, -30.0), (50e-9, -30.0)]
+    corners = [(0.0, -200.0), (5e-9, -200.0), (6e-9, -30.0), (26e-9, -30.0)]
     record = synthetic.record(law, corners, poles=SETTLING_SLOW_HOT)
     result, tail = staircase.settled_steps(record["time"], record["dbm"], record["out"])
     assert 0.89 - result[1].value == pytest.approx(10e3 * 1e-6, rel=0.006)
-    assert tail.slow_ns == pytest.approx(19.2, rel=0.05)
+    assert tail.slow_ns == pytest.approx(9.1, rel=0.05)
     assert 0.89 - record["out"][-1] < 0.95 * 10e3 * 1e-6
 
 
@@ -100,14 +100,14 @@ def test_tail_is_measured_in_the_record():
         corners = synthetic.staircase(LOW_LEVELS, step_s=LOW_STEP)
         record = synthetic.record(law, corners, poles=poles)
         tails.append(staircase.settled_steps(record["time"], record["dbm"], record["out"])[1])
-    assert tails[0].slow_ns == pytest.approx(12.8, rel=0.05)
-    assert tails[1].slow_ns == pytest.approx(19.2, rel=0.05)
-    assert tails[0].ring_mhz == pytest.approx(55.0, rel=0.05)
+    assert tails[0].slow_ns == pytest.approx(5.3, rel=0.05)
+    assert tails[1].slow_ns == pytest.approx(9.1, rel=0.05)
+    assert tails[0].ring_mhz == pytest.approx(44.0, rel=0.05)
 
 
 def test_step_too_short_for_its_tail_fails():
     law = synthetic.square_law(10e3)
-    corners = synthetic.staircase(LOW_LEVELS, step_s=15e-9)
+    corners = synthetic.staircase(LOW_LEVELS, step_s=11e-9)
     record = synthetic.record(law, corners, poles=SETTLING_TYP)
     with pytest.raises(MeasureError, match="too short"):
         staircase.settled_steps(record["time"], record["dbm"], record["out"])
@@ -204,7 +204,7 @@ def test_chain_reads_a_square_law_as_unit_slopes(tmp_path):
     figures = benches.chain(tmp_path)
     assert figures["slope_deviation"] < 0.01
     assert figures["slope_error"] < 0.01
-    assert figures["low_tail_ns"] == pytest.approx(19.2, rel=0.05)
+    assert figures["low_tail_ns"] == pytest.approx(9.1, rel=0.05)
 
 
 def test_chain_sees_a_bent_law(tmp_path):
@@ -465,16 +465,16 @@ def test_port_dead_record_fails(tmp_path, dead):
 
 
 # ---------------------------------------------------------------- reference and comparison
-REFERENCE_LEVELS = [-41, -40, -31, -30, -29, -28, -27, -18, -17, -16, -15]
+REFERENCE_LEVELS = [-41, -40, -31, -30, -29, -28, -27, -17, -16, -15]
 
 
 def write_reference(folder, law, drift=False):
     folder.mkdir(parents=True)
     if not drift:
-        write_sweep(folder, "reference", law, REFERENCE_LEVELS, 60e-9, poles=SETTLING_SLOW_HOT)
+        write_sweep(folder, "reference", law, REFERENCE_LEVELS, 30e-9, poles=SETTLING_SLOW_HOT)
         return
     for name in ("window", "cold", "hot"):
-        write_single(folder, f"reference_{name}", law, hold_s=80e-9, poles=SETTLING_SLOW_HOT)
+        write_single(folder, f"reference_{name}", law, hold_s=54e-9, poles=SETTLING_SLOW_HOT)
 
 
 def test_level_slopes_known_answer():
