@@ -21,6 +21,7 @@ TAIL_SHORTEST   = 0.2        # ns, least time constant of a tail shape
 TAIL_LONGEST    = 60.0       # ns, greatest time constant of a tail shape
 TAIL_OPENING    = 4          # opening steps whose tails give the shape
 TAIL_REACH      = 2.0        # greatest extrapolation, in units of the fitted window's own change
+TAIL_FLOOR      = 1e-4       # extrapolation always allowed, as a share of the step's change
 TAIL_ITERATIONS = 1200
 SIMPLEX_SIZE    = 1e-10      # relative size of a simplex that has converged
 
@@ -226,7 +227,8 @@ def settled_steps(time, dbm, signal):
     # say) is left unread, so that only a figure that needs it fails.
     for index, (level, start, end) in enumerate(runs[1:]):
         value = settled[index]
-        if not abs(value - change[index, -1]) <= TAIL_REACH * abs(change[index, -1] - change[index, 0]) + 1e-6:
+        reach = TAIL_REACH * abs(change[index, -1] - change[index, 0]) + TAIL_FLOOR * abs(change[index, -1]) + 1e-6
+        if not abs(value - change[index, -1]) <= reach:
             value = np.nan
         result.append(Step(level, start, end, zero + value))
 

@@ -105,6 +105,19 @@ def test_tail_is_measured_in_the_record():
     assert tails[0].ring_mhz == pytest.approx(44.0, rel=0.05)
 
 
+def test_settled_long_steps_at_the_top_are_read():
+    law = synthetic.square_law(10e3)
+    corners = synthetic.staircase(HIGH_LEVELS[:-2], step_s=HIGH_STEP)
+    now = corners[-1][0]
+    for level in HIGH_LEVELS[-2:]:
+        corners += [(now + 1e-9, level), (now + 45e-9, level)]
+        now += 45e-9
+    record = synthetic.record(law, corners, poles=(1.5e-9, (1.0e-9, 150e6)))
+    result, _ = staircase.settled_steps(record["time"], record["dbm"], record["out"])
+    assert all(np.isfinite(step.value) for step in result)
+    assert 0.89 - result[-1].value == pytest.approx(law(1e-4), rel=1e-3)
+
+
 def test_step_too_short_for_its_tail_fails():
     law = synthetic.square_law(10e3)
     corners = synthetic.staircase(LOW_LEVELS, step_s=11e-9)
