@@ -444,6 +444,124 @@ labsqd design notes
    on the pending list as ``ci_cpu_budget``. No lever was tried against it
    in this run.
 
+6.7 Levers against the CPU budget
+   The budget of the whole CI run is 150 CPU-min of user plus system time
+   on the slower host of section 6.6, with a goal of 130. Every record below
+   names its host by bench ``startup`` at typ on commit fcb9fbb, which takes
+   0.25 CPU-min there. The table lists the levers taken, each in its own
+   commit.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - lever
+        - commit
+        - change
+      * - carrier at 8 points a cycle
+        - a15f404
+        - the pre-warped tone runs at 8 points a cycle instead of 10
+      * - saved vectors
+        - 028f303
+        - each carrier deck saves only the vectors that it writes, so a run
+          holds about 30 MB instead of up to 1.5 GB
+      * - bench ``fits``
+        - 958d7a1
+        - rows ``hold_pole`` and ``model_responsivity`` read the block fits
+          and the Verilator model alone, so their planted fault no longer
+          reruns the transistor sweep
+      * - converged tail fit
+        - 669f2b0
+        - the simplex of the tail fit stops once it has shrunk onto one point
+      * - shared -30 dBm window
+        - 176931c, ffe5ef9
+        - the function, noise and drift benches hold one -30 dBm step of
+          20 ns, written once in ``benches/step_m30.spice``, against 44 ns
+          and 34 ns before
+      * - 15 ns staircase steps
+        - fa25d5d
+        - both staircases and the model's sweep step every 15 ns and read
+          each step from 8 ns after its edge, against 25 and 30 ns steps read
+          from 12 ns
+
+   Rows ``main`` and ``nep`` read ``function.resp_v_per_w`` and
+   ``noise.nep_pw``, and no bench reads another's record, so both benches
+   still simulate the window. They share its deck and its reading, and the
+   window is shorter. Fewer idle devices in each carrier step were not
+   taken here: the one power-down inverter shared by both op-amps came with
+   the amplifier revision, and every other device of the bias and the
+   amplifier belongs to the design.
+
+6.8 Post scripts held by the tail fit
+   On the amplifier of commit 176931c the drift post script at typ took
+   24.8 CPU-s, nearly all of it in the simplex of the tail fit, which ran
+   its full 1200 iterations from each of three starts for every record. It
+   now stops once every vertex lies within 1e-10 of the best one, relative,
+   and their costs agree to the same share. The same script then took
+   1.6 CPU-s. On the drift and function records of that commit the settled
+   levels moved by less than 1e-12 V and the fitted tails by less than
+   2e-9 ns.
+
+6.9 Staircase steps of 15 ns
+   On the amplifier of commit 176931c, bench ``reference_chain`` at typ,
+   which feeds a square-law current of 0.8 A/W into COLD with no carrier,
+   read every level of a 15 ns lower staircase about 5% above the same
+   level held 100 ns. Its tail of 19 ns cannot be told from the level over
+   a 6 ns window. The revised amplifier settles faster, and the table gives
+   the same check with the steps of fa25d5d at each corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - tail, lower / upper staircase
+        - slope error, binding ranges
+        - slope error, stretch ranges
+      * - typ
+        - 5.35 / 5.38 ns
+        - 0.0001 / 0.0016
+        - 0.0008 / 0.0065
+      * - slow_hot
+        - 9.13 / 9.00 ns
+        - 0.0007 / 0.0020
+        - 0.0010 / 0.037
+      * - slow_cold
+        - 7.68 / 7.68 ns
+        - 0.0001 / 0.0019
+        - 0.0007 / 0.015
+      * - fast_cold
+        - 1.14 / 1.56 ns
+        - 0.0001 / 0.0006
+        - 0.0001 / 0.0098
+      * - fast_hot
+        - 2.56 / 2.62 ns
+        - 0.0001 / 0.0014
+        - 0.0014 / 0.0016
+
+   The figures come from bench ``reference_chain`` on commit fa25d5d with
+   the amplifier of tag ``amp-first`` merged, read by the code of commit
+   2d5e4a8. Every binding slope reads within 0.002 of the settled one. The
+   stretch slope from -11 to -10 dBm at slow_hot reads 0.535 against a
+   settled 0.572 and misses the 0.02 of the check (section 6.10).
+
+6.10 Top steps near the output rail
+   With 15 ns steps throughout, the chain check read -10 dBm 2.1% low at
+   typ, and -11 and -10 dBm 2.3% and 4.6% low at slow_hot. The stretch
+   slope from -11 to -10 dBm then read 0.084 below the settled one at typ
+   and 0.10 at slow_hot and slow_cold. OUT lies within about 0.1 V of
+   ground there, and the output stage leaves the linear tail that the fit
+   assumes. The two top steps of transfer_high are now held 45 ns. That
+   mends typ and the cold corners, and leaves 0.037 at slow_hot. Holding them
+   longer costs about 4% of transfer_high for each 15 ns, and was not taken,
+   because the stretch row keeps its verdict (0.535 against its 0.3).
+
+6.11 Settled top steps refused
+   With the top steps held 45 ns, the chain check at fast_cold printed no
+   stretch figure. Its tail is 1.6 ns, so a 45 ns step has settled, and its
+   fitted level lay 10 uV from the end of a window that moved 5 uV. The
+   reach test allowed twice the window's own change and refused the step. A
+   fitted level may now also lie within 1e-4 of the step's change from its
+   end (commit 2d5e4a8).
+
 7 Compressing load
 ==================
 
