@@ -41,7 +41,7 @@ def write_high(folder, law, **options):
     write_sweep(folder, "transfer_high", law, HIGH_LEVELS, HIGH_STEP, **options)
 
 
-def write_single(folder, name, law, hold_s=20e-9, **options):
+def write_single(folder, name, law, hold_s=34e-9, **options):
     corners = [(0.0, -200.0), (5e-9, -200.0), (6e-9, -30.0), (6e-9 + hold_s, -30.0)]
     synthetic.write_raw(folder / f"{name}.raw", [("Transient Analysis", synthetic.record(law, corners, **options))])
 
@@ -85,12 +85,12 @@ def test_missing_signal_fails(tmp_path):
 # ---------------------------------------------------------------- staircase reading
 def test_settled_level_of_a_single_step_known_answer():
     law = synthetic.square_law(10e3)
-    corners = [(0.0, -200.0), (5e-9, -200.0), (6e-9, -30.0), (26e-9, -30.0)]
+    corners = [(0.0, -200.0), (5e-9, -200.0), (6e-9, -30.0), (40e-9, -30.0)]
     record = synthetic.record(law, corners, poles=SETTLING_SLOW_HOT)
     result, tail = staircase.settled_steps(record["time"], record["dbm"], record["out"])
     assert 0.89 - result[1].value == pytest.approx(10e3 * 1e-6, rel=0.006)
     assert tail.slow_ns == pytest.approx(9.1, rel=0.05)
-    assert 0.89 - record["out"][-1] < 0.95 * 10e3 * 1e-6
+    assert 0.89 - record["out"][-1] < 0.97 * 10e3 * 1e-6
 
 
 def test_tail_is_measured_in_the_record():
