@@ -473,20 +473,21 @@ labsqd design notes
         - 669f2b0
         - the simplex of the tail fit stops once it has shrunk onto one point
       * - shared -30 dBm window
-        - 176931c, ffe5ef9
+        - 176931c, 4b513c5
         - the function, noise and drift benches hold one -30 dBm step of
-          20 ns, written once in ``benches/step_m30.spice``, against 44 ns
-          and 34 ns before
+          34 ns, written once in ``benches/step_m30.spice``, against 44 ns
+          in the function and noise benches before
       * - 15 ns staircase steps
-        - fa25d5d
-        - both staircases and the model's sweep step every 15 ns and read
-          each step from 8 ns after its edge, against 25 and 30 ns steps read
-          from 12 ns
+        - fa25d5d, 2d5e4a8
+        - both staircases step every 15 ns and read each step from 8 ns
+          after its edge, against 25 and 30 ns steps read from 12 ns
 
    Rows ``main`` and ``nep`` read ``function.resp_v_per_w`` and
    ``noise.nep_pw``, and no bench reads another's record, so both benches
    still simulate the window. They share its deck and its reading, and the
-   window is shorter. Fewer idle devices in each carrier step were not
+   window is shorter. Drift windows of about 20 ns and 15 ns steps in the
+   model's sweep were tried and not taken (sections 6.12 and 9.7). Fewer
+   idle devices in each carrier step were not
    taken here: the one power-down inverter shared by both op-amps came with
    the amplifier revision, and every other device of the bias and the
    amplifier belongs to the design.
@@ -561,6 +562,18 @@ labsqd design notes
    reach test allowed twice the window's own change and refused the step. A
    fitted level may now also lie within 1e-4 of the step's change from its
    end (commit 2d5e4a8).
+
+6.12 Windows of 20 ns read high
+   The shared -30 dBm window was first held 20 ns. Against bench
+   ``reference_window`` at typ, the function and noise benches then read
+   the -30 dBm change 1.16% high and the drift bench 1.07% and 1.21% high
+   at -20 C and 85 C, outside the 1% of the check. Read by the same code
+   over its first 20 ns, the 32-point record itself reads 0.80% high at typ
+   and 1.81% high at slow_hot, so most of the error is the reading and not
+   the carrier. The step holds a small part that settles more slowly than
+   the fitted tail, which a single short window cannot separate from the
+   level. Over 34 ns the same record reads 0.13% high at typ and 0.43% high
+   at slow_hot, and the window is held 34 ns (commit 4b513c5).
 
 7 Compressing load
 ==================
@@ -907,3 +920,13 @@ labsqd design notes
    each step with the second op-amp's feedback factor doubled, and the tail
    fit could not read the sweep. The bench then prints no ``err_db``, which
    fails row ``model``, and still prints the model's own figures.
+
+9.7 Sweep of 15 ns steps read high
+   With the revised amplifier the model's transistor sweep was first run
+   in 15 ns steps, as the transfer staircases. Its steps are 2.5 dB, so each
+   step has reached only about three quarters of its level after 15 ns, and
+   the tail fitted over the opening steps came out at 14.4 ns at slow_hot
+   against the 9.0 ns that 1 dB steps give. The sweep then read the -30 dBm
+   change 6.3% above bench ``reference`` at slow_hot and 2.7% above it at
+   typ, and row ``model`` read 0.262 dB at slow_hot, nearly all of it the
+   sweep's reading. The sweep keeps its 25 ns steps (commit 14c4939).
