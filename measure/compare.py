@@ -8,10 +8,17 @@ import os
 import sys
 
 from . import MeasureError, rawfile, transfer
-from .benches import level_slopes, sweep
+from .benches import REFERENCE_SLOPES, level_slopes, sweep
 
 LEVEL_LIMIT = 1.0       # %, a level or responsivity against the reference
 SLOPE_LIMIT = 0.02      # dB/dB, a local slope against the reference
+
+# levels that each staircase's figures read; the lead-in steps below them are left out
+READ_RANGE = {
+    "transfer_low":  (-45.0, -28.0),
+    "transfer_high": (-28.0, -10.0),
+    "model":         (-40.0, -15.0),
+}
 
 RECORDS = {
     "transfer_low":  ["transfer_low.raw"],
@@ -40,18 +47,23 @@ def _references(folders):
     return levels, windows
 
 
-def _level_errors(change, reference):
+def _inside(levels, span):
+    return [level for level in levels if span[0] - 1e-6 <= level <= span[1] + 1e-6]
+
+
+def _level_errors(change, reference, span):
     errors = {}
-    for level in sorted(set(change) & set(reference)):
+    for level in _inside(sorted(set(change) & set(reference)), span):
         transfer.readable(change, level)
         transfer.readable(reference, level)
         errors[level] = (change[level] / reference[level] - 1.0) * 100.0
     return errors
 
 
-def _slope_errors(change, reference):
-    read = level_slopes(change)
-    truth = level_slopes(reference)
+def _slope_errors(change, reference, span):
+    pairs = [pair for pair in REFERENCE_SLOPES if len(_inside(pair, span)) == 2]
+    read = level_slopes(change, pairs)
+    truth = level_slopes(reference, pairs)
     return {level: read[level] - truth[level] for level in sorted(set(read) & set(truth))}
 
 
@@ -81,12 +93,12 @@ def compare(folders):
             if levels is None:
                 raise MeasureError(f"a {bench} record needs the reference run")
             change = _changes(folder, names[0])
-            level_errors = _level_errors(change, levels)
+            level_errors = _level_errors(change, levels, READ_RANGE[bench])
             if not level_errors:
                 raise MeasureError(f"the {bench} record shares no level with the reference")
             for level, error in level_errors.items():
                 rows.append((bench, f"level_m{-level:g}", error, "%"))
-            for level, error in _slope_errors(change, levels).items():
+            for level, error in _slope_errors(change, levels, READ_RANGE[bench]).items():
                 rows.append((bench, f"slope_m{-level:g}", error, "dB/dB"))
     if not rows:
         raise MeasureError("no bench record to compare")
