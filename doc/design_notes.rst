@@ -98,6 +98,216 @@ labsqd design notes
    its phase margin is only 18 to 38 degrees, so it must not be reused that
    way.
 
+2.6 First op-amp gain collapses near VDD
+   The open-loop gain at DC fell short of 70 dB at every corner. On commit
+   06f0d7a the stability bench gave 56.2 dB at typ, 52.3 dB at slow_hot,
+   55.4 dB at slow_cold, 44.4 dB at fast_hot and 54.0 dB at fast_cold. The
+   input pair limits the first stage. Its drain sits about 0.2 V above the
+   tail, so its gm/gds is only about 21 and the first stage gives about
+   25 dB at typ. The rest must come from the output stage. A1's output sits
+   at COLR + (COLR - VREF)/2, about 0.12 V below VDD at fast_hot with VREF
+   at 0.89 V. Its output PMOS is then out of saturation with a gm/gds of 8.9
+   (operating point of the stability deck at fast_hot, commit 33dd6a4), so
+   A1 gives 43.3 dB there.
+
+   The table gives the trials, each on the stability bench with the netlist
+   of commit 33dd6a4 changed as stated, at typ, slow_hot, fast_hot and
+   fast_cold. None was kept. A longer output PMOS
+   or a smaller A1 output current buys 3 to 7 dB, and each costs its phase
+   margin at the fast corners before the gain is reached.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - gain_db typ (dB)
+        - A1 gain fast_hot (dB)
+        - least phase margin (deg)
+      * - none, commit 33dd6a4
+        - 57.8
+        - 43.3
+        - 63.5, fast_hot
+      * - output PMOS 672 um by 1.4 um in both op-amps
+        - 61.0
+        - 44.0
+        - 47.5, fast_hot
+      * - A1 sink of 8 units
+        - 62.4
+        - 48.8
+        - 58.1, fast_cold
+      * - A1 sink of 4 units
+        - 62.5
+        - 50.3
+        - 47.7, fast_cold
+      * - load PMOS twice as wide
+        - 58.2
+        - 44.3
+        - 59.7, fast_hot
+
+   A1's output headroom is fixed by the gain split and the output window,
+   so 70 dB at fast_hot needs more gain in the first stage than the pair's
+   0.2 V of drain margin allows. The gain row is left unmet with its best
+   figure.
+
+2.7 Zero moved by the supply through the op-amps' errors
+   With the tail self-cascoded and the output PMOS at 0.7 um (commit
+   33dd6a4), zero-input OUT moved 2.45 mV at typ from 1.08 to 1.32 V, against
+   3.31 mV on commit 06f0d7a (bench supply at typ). An operating point of the
+   supply deck at 1.08 and 1.32 V, with the op-amp inputs probed, splits the
+   2.45 mV into three parts of the same sign. A1's input error grows by
+   0.36 mV as its output climbs toward VDD, which is 1.07 mV at OUT. A2's
+   error falls by 0.33 mV as its output PMOS gains drain voltage, which is
+   0.98 mV at OUT. The rest, 0.40 mV, is VREF itself, moved through the 100
+   ohm reference impedance by the change of R1's current.
+
+   Gain units of twice the resistance (2 um by 456 um) cut the shift to
+   1.79 mV at typ and 2.16 mV at slow_hot. They load FB2 with more rppd
+   capacitance, which pulled A2's crossover to 12.9 MHz at slow_hot, and the
+   lead capacitors that restored it (22 um and 11 um, with 19 um across R1
+   for the 1 MHz rejection) left pole-zero pairs of about 45 ns. The step at
+   slow_hot was then still moving at 75 ns, and the change was dropped.
+
+2.8 Power-down release slowed by the class-AB coupling
+   On commit bb1263c row release_error was missed at typ, slow_hot and
+   slow_cold, with 58.7, 451.7 and 288.4 uV (bench function). The supply
+   current after release took 3.60 us to reach 1% of nominal at slow_hot
+   (bench startup), against 1.26 us on commit fcb9fbb. In power-down the
+   first-stage output is at VDD and the sink gate at VSS, so CB holds about
+   1.1 V. After release it must discharge to its operating voltage of about
+   0.4 V through RB, and the loop roughly doubles CB as seen from RB, since
+   a rising sink gate lowers the first-stage output. CB was cut from 50 um
+   to 30 um a side. The release then takes 1.41 us at slow_hot (bench
+   startup), the release error is 1.03 uV there (bench function), and the
+   step at slow_hot settles in 45.75 ns against 45.5 ns (bench step), all
+   on the netlist of commit 18f7d86.
+
+2.9 Gain-resistor fault off its context
+   The lead capacitor of commit 06f0d7a moved the lines of the second
+   op-amp's network, so tests/faults/gain_resistors_swapped.patch no longer
+   applied. Its context now carries XC4.
+
+2.10 Figures of the revised amplifier
+   The figures below come from single runs of each bench at each corner on
+   commit 18f7d86, with the zero's shift referred to the input by commit
+   7c0dfeb, whose netlists are the same. Each run used the extracted core and
+   pair and the schematic bias and amplifier. The gain row and the zero's
+   supply shift at slow_hot and fast_hot are not met (sections 2.6 and 2.7).
+   The power at fast_hot is above 0.8 mW, where row power does not apply.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - typ
+        - slow_hot
+        - slow_cold
+        - fast_hot
+        - fast_cold
+      * - open-loop gain, lesser op-amp (dB)
+        - 57.8
+        - 55.8
+        - 59.2
+        - 43.3
+        - 57.6
+      * - A1 / A2 open-loop gain (dB)
+        - 57.8 / 62.2
+        - 59.9 / 55.8
+        - 62.4 / 59.2
+        - 43.3 / 63.0
+        - 61.0 / 57.6
+      * - phase margin, lesser loop (deg)
+        - 68.9
+        - 75.3
+        - 74.6
+        - 63.0
+        - 63.2
+      * - A2 loop crossover (MHz)
+        - 25.3
+        - 17.5
+        - 25.5
+        - 24.7
+        - 31.9
+      * - step settling to 1% (ns)
+        - 32.25
+        - 45.75
+        - 41.25
+        - 27.00
+        - 20.75
+      * - step overshoot (%)
+        - 0.004
+        - 0.033
+        - 0.015
+        - 1.683
+        - 1.638
+      * - zero shift, 1.08 to 1.32 V (mV)
+        - 2.45
+        - 2.94
+        - 2.22
+        - 2.81
+        - 2.23
+      * - zero shift at the input (uW)
+        - 0.223
+        - 0.455
+        - 0.171
+        - 0.341
+        - 0.126
+      * - VDD to OUT, 1 kHz / 1 MHz / 10 MHz (dB)
+        - -40.2 / -15.9 / 2.8
+        - -38.1 / -13.4 / 3.7
+        - -40.2 / -14.7 / 2.9
+        - -37.7 / -16.9 / 2.8
+        - -39.6 / -18.4 / 1.4
+      * - supply current in power-down (uA)
+        - 0.016
+        - 0.059
+        - 0.016
+        - 0.621
+        - 0.007
+      * - start-up, slower sequence (us)
+        - 1.61
+        - 1.50
+        - 1.64
+        - 1.70
+        - 1.38
+      * - responsivity at -30 dBm (V/W)
+        - 11014
+        - 6471
+        - 13002
+        - 8253
+        - 17733
+      * - supply power at zero input (mW)
+        - 0.634
+        - 0.485
+        - 0.472
+        - 0.849
+        - 0.662
+      * - release error (uV)
+        - 0.81
+        - 1.03
+        - 1.19
+        - 0.61
+        - 0.19
+
+   Over 20 mismatch samples at typ (bench supply, the default fixed seed)
+   the zero moved 0.13 to 4.38 mV from 1.08 to 1.32 V, 1.02 mV sigma, which
+   is 0.012 to 0.397 uW at the input. Seven of the 20 samples exceed 0.25 uW
+   at the input. Larger gain units would narrow the spread, and the only
+   larger units tried are those of section 2.7.
+
+   At slow_hot a 1 dB step of the staircase near -15 dBm is within its
+   settled band after a fitted tail of 9.41 ns, and at typ after 6.06 ns
+   (bench transfer_high), with every range row of that bench met at both.
+   Bench transfer_low meets its rows with 11068 V/W at typ and 6877 V/W at
+   slow_hot at -30 dBm. Its fitted tail is 10.07 ns at typ and stops at the
+   fit's 60 ns bound at slow_hot.
+
+   The hold pole was not fitted on this commit. The records of make curves
+   on commit c5bfcce give 58.5 MHz at typ, 50.9 MHz at slow_hot and 68.2 MHz
+   at fast_cold with the same core and pair, so A2's crossover of 31.9 MHz
+   at fast_cold is below half the hold pole. The step bench costs 2.0 to 3.0
+   CPU-min a run on this host for 75 ns of carrier, and the supply bench
+   about 0.14 CPU-min.
+
 3 Bias
 ======
 
