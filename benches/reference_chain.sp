@@ -16,10 +16,10 @@ Vpd    pdsource 0 0
 * 100 ns, where every step has settled
 .param stair = 0
 Vlow   low 0 PWL(
-+ 0n -200 5n -200 6n -47 20n -47 21n -46 35n -46 36n -45 50n -45 51n -44 65n -44 66n -43 80n -43
-+ 81n -42 95n -42 96n -41 110n -41 111n -40 125n -40 126n -39 140n -39 141n -38 155n -38 156n -37
-+ 170n -37 171n -36 185n -36 186n -35 200n -35 201n -34 215n -34 216n -33 230n -33 231n -32 245n -32
-+ 246n -31 260n -31 261n -30 275n -30 276n -29 290n -29 291n -28 305n -28 )
++ 0n -200 5n -200 6n -47 30n -47 31n -46 55n -46 56n -45 80n -45 81n -44 105n -44 106n -43 130n -43
++ 131n -42 155n -42 156n -41 180n -41 181n -40 205n -40 206n -39 230n -39 231n -38 255n -38 256n -37
++ 280n -37 281n -36 305n -36 306n -35 330n -35 331n -34 355n -34 356n -33 380n -33 381n -32 405n -32
++ 406n -31 430n -31 431n -30 455n -30 456n -29 480n -29 481n -28 505n -28 )
 Vhigh  high 0 PWL(
 + 0n -200 5n -200 6n -30 20n -30 21n -29 35n -29 36n -28 50n -28 51n -27 65n -27 66n -26 80n -26
 + 81n -25 95n -25 96n -24 110n -24 111n -23 125n -23 126n -22 140n -22 141n -21 155n -21 156n -20
@@ -41,7 +41,7 @@ Bdbm   dbm 0 V = stair < 0.5 ? v(low) : stair < 1.5 ? v(high) : stair < 2.5 ? v(
 
 .control
 save v(dbm) v(out) v(vdd) v(idd) v(xdut.colr)
-tran 0.1n 305n 0 0.1n
+tran 0.1n 505n 0 0.1n
 let colr = v(xdut.colr)
 write chain_low.raw v(dbm) v(out) v(vdd) v(idd) colr
 

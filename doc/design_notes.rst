@@ -689,14 +689,15 @@ labsqd design notes
           in the function and noise benches before
       * - 15 ns staircase steps
         - fa25d5d, 2d5e4a8
-        - both staircases step every 15 ns and read each step from 8 ns
-          after its edge, against 25 and 30 ns steps read from 12 ns
+        - the upper staircase steps every 15 ns, against 30 ns, and both
+          staircases read each step from 8 ns after its edge, against 12 ns
 
    Rows ``main`` and ``nep`` read ``function.resp_v_per_w`` and
    ``noise.nep_pw``, and no bench reads another's record, so both benches
    still simulate the window. They share its deck and its reading, and the
-   window is shorter. Drift windows of about 20 ns and 15 ns steps in the
-   model's sweep were tried and not taken (sections 6.12 and 9.7). Fewer
+   window is shorter. Drift windows of about 20 ns, 15 ns steps in the
+   lower staircase and 15 ns steps in the model's sweep were tried and not
+   taken (sections 6.12, 6.13 and 9.7). Fewer
    idle devices in each carrier step were not
    taken here: the one power-down inverter shared by both op-amps came with
    the amplifier revision, and every other device of the bias and the
@@ -784,6 +785,20 @@ labsqd design notes
    the fitted tail, which a single short window cannot separate from the
    level. Over 34 ns the same record reads 0.13% high at typ and 0.43% high
    at slow_hot, and the window is held 34 ns (commit 4b513c5).
+
+6.13 Lower staircase of 15 ns steps read high
+   With 15 ns steps, transfer_low at typ read the -30 dBm responsivity as
+   11179 V/W, 1.89% above bench ``reference``, with every level from -41 to
+   -28 dBm 1.6 to 1.9% high and its slopes within 0.011. The chain check of
+   section 6.9 had read the same staircase within 0.001 in slope and 0.3% in
+   level, with no carrier. The opening steps, which give the tail's shape,
+   move OUT by only 0.2 to 0.5 mV, and over a 6 ns window beside the
+   carrier's ripple that shape is poorly set. Read again with the shape
+   taken from other steps, or from 6 or 10 ns after each edge, the same
+   record gave 8934 to 11221 V/W. At slow_hot the 15 ns staircase left no
+   step read at all. The lower staircase keeps its 25 ns steps,
+   read from 8 ns after each edge. The upper staircase, whose opening steps
+   move OUT by 10 mV and more, keeps its 15 ns steps.
 
 7 Compressing load
 ==================
@@ -1140,3 +1155,56 @@ labsqd design notes
    change 6.3% above bench ``reference`` at slow_hot and 2.7% above it at
    typ, and row ``model`` read 0.262 dB at slow_hot, nearly all of it the
    sweep's reading. The sweep keeps its 25 ns steps (commit 14c4939).
+
+9.8 Model fitted on the revised amplifier
+   The model bench ran at typ and slow_hot on the amplifier of tag
+   ``amp-first`` (commit 14c4939, sweep in 25 ns steps), and bench ``fits``
+   at typ on the amplifier of tag ``amp-final`` (commit 5b20814), whose only
+   circuit change is the smaller coupling capacitor of the class-AB sink.
+   No fit needed a change. The table gives the figures.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - typ, model
+        - slow_hot, model
+        - typ, fits on amp-final
+      * - err_db, worst from -40 to -15 dBm
+        - 0.025
+        - 0.024
+        - not run by fits
+      * - resp_v_per_w
+        - 11088
+        - 6528
+        - 11088
+      * - hold_pole_mhz
+        - 62.1
+        - 53.2
+        - 61.9
+      * - amp_pole_mhz
+        - 27.3
+        - 17.3
+        - 27.5
+      * - gain
+        - 2.992
+        - 2.990
+        - 2.992
+      * - settle_ns, model step to -30 dBm
+        - 30.2
+        - 46.0
+        - 30.0
+      * - nep_pw
+        - 13.95
+        - 25.63
+        - 13.95
+
+   The model now agrees with the transistors within 0.025 dB at both
+   corners, against 0.096 and 0.108 dB on the earlier amplifier. The
+   faster amplifier pole takes the model's 1% settling from 40.5 to 30.2 ns
+   at typ. The model carries no slew limit. The revised output stage is
+   class AB and its large step settles within the 60 ns of row
+   ``step_settle``, so the one-pole follower of ``model/labsqd.sv`` was
+   kept. Against bench ``reference`` the sweep reads -40, -30 and -15 dBm
+   0.51 to 0.56% high at typ and 0.83 to 1.01% high at slow_hot, so the
+   -15 dBm level at slow_hot lies just outside the 1% of the check.
