@@ -719,7 +719,8 @@ labsqd design notes
    read every level of a 15 ns lower staircase about 5% above the same
    level held 100 ns. Its tail of 19 ns cannot be told from the level over
    a 6 ns window. The revised amplifier settles faster, and the table gives
-   the same check with the steps of fa25d5d at each corner.
+   the same check at each corner with the staircases of commit 2249ec0, 25 ns
+   steps in the lower half and 15 ns in the upper one.
 
    .. list-table::
       :header-rows: 1
@@ -729,31 +730,31 @@ labsqd design notes
         - slope error, binding ranges
         - slope error, stretch ranges
       * - typ
-        - 5.35 / 5.38 ns
-        - 0.0001 / 0.0016
-        - 0.0008 / 0.0065
+        - 6.23 / 5.53 ns
+        - 0.0000 / 0.0027
+        - 0.0001 / 0.011
       * - slow_hot
-        - 9.13 / 9.00 ns
-        - 0.0007 / 0.0020
-        - 0.0010 / 0.037
+        - 8.86 / 8.97 ns
+        - 0.0004 / 0.0033
+        - 0.0008 / 0.036
       * - slow_cold
-        - 7.68 / 7.68 ns
-        - 0.0001 / 0.0019
-        - 0.0007 / 0.015
+        - 8.40 / 7.76 ns
+        - 0.0000 / 0.0038
+        - 0.0002 / 0.032
       * - fast_cold
-        - 1.14 / 1.56 ns
-        - 0.0001 / 0.0006
-        - 0.0001 / 0.0098
+        - 3.72 / 2.80 ns
+        - 0.0000 / 0.0011
+        - 0.0001 / 0.0011
       * - fast_hot
-        - 2.56 / 2.62 ns
-        - 0.0001 / 0.0014
-        - 0.0014 / 0.0016
+        - 4.07 / 3.22 ns
+        - 0.0000 / 0.0014
+        - 0.0002 / 0.0067
 
-   The figures come from bench ``reference_chain`` on commit fa25d5d with
-   the amplifier of tag ``amp-first`` merged, read by the code of commit
-   2d5e4a8. Every binding slope reads within 0.002 of the settled one. The
-   stretch slope from -11 to -10 dBm at slow_hot reads 0.535 against a
-   settled 0.572 and misses the 0.02 of the check (section 6.10).
+   The figures come from bench ``reference_chain`` on commit 2249ec0 with
+   tag ``amp-final`` merged. Every binding slope reads within 0.004 of the
+   settled one. The stretch slope from -11 to -10 dBm reads 0.542 against a
+   settled 0.578 at slow_hot, and misses the 0.02 of the check there and at
+   slow_cold (section 6.10).
 
 6.10 Top steps near the output rail
    With 15 ns steps throughout, the chain check read -10 dBm 2.1% low at
@@ -762,9 +763,10 @@ labsqd design notes
    and 0.10 at slow_hot and slow_cold. OUT lies within about 0.1 V of
    ground there, and the output stage leaves the linear tail that the fit
    assumes. The two top steps of transfer_high are now held 45 ns. That
-   mends typ and the cold corners, and leaves 0.037 at slow_hot. Holding them
-   longer costs about 4% of transfer_high for each 15 ns, and was not taken,
-   because the stretch row keeps its verdict (0.535 against its 0.3).
+   mends typ and the fast corners, and leaves 0.036 at slow_hot and 0.032
+   at slow_cold. Holding them longer costs about 4% of transfer_high for
+   each 15 ns, and was not taken, because the stretch row keeps its verdict
+   there (0.542 against its 0.3 at slow_hot).
 
 6.11 Settled top steps refused
    With the top steps held 45 ns, the chain check at fast_cold printed no
@@ -799,6 +801,128 @@ labsqd design notes
    step read at all. The lower staircase keeps its 25 ns steps,
    read from 8 ns after each edge. The upper staircase, whose opening steps
    move OUT by 10 mV and more, keeps its 15 ns steps.
+
+6.14 Check against the 32-point reference
+   Benches ``reference`` and ``reference_window`` hold the settled levels at
+   32 points a cycle with reltol 1e-6 and a plain tone, at typ and slow_hot,
+   on commit 91715a5 with tag ``amp-first`` merged. ``python3 -m
+   measure.compare`` reads each bench record beside them at the same corner,
+   over the levels that the bench's figures read. The coupling capacitor
+   that tag ``amp-final`` changed holds no DC level, so the settled levels
+   stand for both tags. The table gives the largest error of each bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench, run
+        - typ
+        - slow_hot
+      * - transfer_low, 25 ns steps, commit 2249ec0 (amp-final)
+        - levels +0.23 to +0.53%, slopes within 0.0114
+        - levels -0.09 to +0.47%, slope from -41 to -40 dBm +0.0204
+      * - transfer_high, 15 ns steps, commit 4b513c5 (amp-first)
+        - levels +0.10 to +0.29%, slopes within 0.0010
+        - levels +0.12 to +0.82%, slopes within 0.0020
+      * - function and noise, 34 ns window, commits 4b513c5 (typ) and 5b20814
+        - +0.52%
+        - +0.83%
+      * - drift at -20 C and 85 C, 34 ns windows, same commits
+        - +0.50%, +0.58%
+        - +0.70%, +0.83%
+      * - model sweep at -40, -30 and -15 dBm, commit 14c4939 (amp-first)
+        - +0.51 to +0.56%
+        - +0.83 to +1.01%
+
+   Every figure lies within 1% and 0.02 dB/dB but two. The model sweep's
+   -15 dBm level at slow_hot reads 1.01% high (section 9.8). The slope of
+   transfer_low from -41 to -40 dBm at slow_hot reads 0.0204 above the
+   reference. The reference's -41 dBm step is its first after zero input,
+   which carries the larger error of that step, so part of this is the
+   reference's own reading. A reference with a lead-in step below -41 dBm
+   was not run. On the
+   earlier amplifier, at 8 points a cycle and before the shorter windows
+   and steps, bench ``function`` read +0.31% and bench ``drift`` +0.13% and
+   +0.00% at typ against ``reference_window`` of commit 11e2001, which then
+   held its windows 80 ns. Its slow_hot reference was not run.
+
+6.15 CPU time of the second stage
+   Each bench ran once at typ and once at slow_hot, with ``signoff sim
+   signoff/labsqd.toml BENCH --corner CORNER -j 1 --samples 0`` inside
+   ``/usr/bin/time``, on the commits of section 6.14. The other corners are
+   scaled from typ and slow_hot by the corner spread of section 6.4, and the
+   20 drift samples at typ by the typ run. The amplifier's own benches ran
+   at typ alone and bench ``rail`` at slow_cold alone. The machine was
+   shared with other work throughout: bench ``startup`` at typ on a clone
+   of commit fcb9fbb took 18.7, 17.5, 20.5 and 19.9 CPU-s at 17:46, 18:43,
+   19:45 and 20:04, against 8.4 to 8.7 CPU-s on the idle machine and
+   15 CPU-s on the slower host. The figures are scaled to the slower host by
+   15 s over their mean of 19.1 s, a factor of 0.784. The table gives the
+   result.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench
+        - runs in CI
+        - CPU-min here, typ / slow_hot a run
+        - CPU-min on the slower host, all runs
+        - the same in the run of commit c5bfcce
+      * - transfer_high
+        - 5
+        - 9.80 / 10.88
+        - 42.3
+        - 108.4
+      * - transfer_low
+        - 5
+        - 12.86 / 13.65
+        - 53.3
+        - 77.4
+      * - drift
+        - 25
+        - 2.12 / 2.38
+        - 43.7
+        - 74.9
+      * - model
+        - 2
+        - 10.49 / 11.64
+        - 17.3
+        - 27.8
+      * - fits, and fits under fault ``gain_resistors_swapped``
+        - 2 and 2
+        - 3.23 at typ
+        - 10.7
+        - 26.2, the model under the same fault
+      * - function, noise, startup, stability, supply, rail
+        - 45
+        - 0.91, 1.07, 0.31, 0.09, 0.13 at typ, rail 0.11 at slow_cold
+        - 12.4
+        - 19.0
+      * - step
+        - 5
+        - 2.41 at typ
+        - 9.5
+        - none
+      * - startup under fault ``startup_disabled``
+        - 5
+        - 0.31 at typ
+        - 1.2
+        - 1.3
+      * - pytest
+        - 1
+        - 5.12 for the whole suite
+        - 4.0
+        - about 6
+
+   The benches and pytest come to about 194 CPU-min on the slower host.
+   With about 7 CPU-min for the packages, layouts, extraction, DRC and LVS,
+   taken from the run of commit c5bfcce, the whole CI run is estimated at
+   about 201 CPU-min, against 325.8 on commit fcb9fbb. It misses the budget
+   of 150 by about 50 CPU-min. Scaled by the fixed factor of 1.79 of an
+   idle machine, the same runs would give about 450 CPU-min, which counts
+   the load of this machine twice. The CI run itself was not made. The
+   drift bench, whose 20 samples each hold two 34 ns windows, and the two
+   staircases hold 70% of the estimate. Bench ``step`` of the revised
+   amplifier saves every node and holds 70 ns of carrier at each corner.
 
 7 Compressing load
 ==================
