@@ -654,6 +654,276 @@ labsqd design notes
    on the pending list as ``ci_cpu_budget``. No lever was tried against it
    in this run.
 
+6.7 Levers against the CPU budget
+   The budget of the whole CI run is 150 CPU-min of user plus system time
+   on the slower host of section 6.6, with a goal of 130. Every record below
+   names its host by bench ``startup`` at typ on commit fcb9fbb, which takes
+   0.25 CPU-min there. The table lists the levers taken, each in its own
+   commit.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - lever
+        - commit
+        - change
+      * - carrier at 8 points a cycle
+        - a15f404
+        - the pre-warped tone runs at 8 points a cycle instead of 10
+      * - saved vectors
+        - 028f303
+        - each carrier deck saves only the vectors that it writes, so a run
+          holds about 30 MB instead of up to 1.5 GB
+      * - bench ``fits``
+        - 958d7a1
+        - rows ``hold_pole`` and ``model_responsivity`` read the block fits
+          and the Verilator model alone, so their planted fault no longer
+          reruns the transistor sweep
+      * - converged tail fit
+        - 669f2b0
+        - the simplex of the tail fit stops once it has shrunk onto one point
+      * - shared -30 dBm window
+        - 176931c, 4b513c5
+        - the function, noise and drift benches hold one -30 dBm step of
+          34 ns, written once in ``benches/step_m30.spice``, against 44 ns
+          in the function and noise benches before
+      * - 15 ns staircase steps
+        - fa25d5d, 2d5e4a8
+        - the upper staircase steps every 15 ns, against 30 ns, and both
+          staircases read each step from 8 ns after its edge, against 12 ns
+
+   Rows ``main`` and ``nep`` read ``function.resp_v_per_w`` and
+   ``noise.nep_pw``, and no bench reads another's record, so both benches
+   still simulate the window. They share its deck and its reading, and the
+   window is shorter. Drift windows of about 20 ns, 15 ns steps in the
+   lower staircase and 15 ns steps in the model's sweep were tried and not
+   taken (sections 6.12, 6.13 and 9.7). Fewer
+   idle devices in each carrier step were not
+   taken here: the one power-down inverter shared by both op-amps came with
+   the amplifier revision, and every other device of the bias and the
+   amplifier belongs to the design.
+
+6.8 Post scripts held by the tail fit
+   On the amplifier of commit 176931c the drift post script at typ took
+   24.8 CPU-s, nearly all of it in the simplex of the tail fit, which ran
+   its full 1200 iterations from each of three starts for every record. It
+   now stops once every vertex lies within 1e-10 of the best one, relative,
+   and their costs agree to the same share. The same script then took
+   1.6 CPU-s. On the drift and function records of that commit the settled
+   levels moved by less than 1e-12 V and the fitted tails by less than
+   2e-9 ns.
+
+6.9 Staircase steps of 15 ns
+   On the amplifier of commit 176931c, bench ``reference_chain`` at typ,
+   which feeds a square-law current of 0.8 A/W into COLD with no carrier,
+   read every level of a 15 ns lower staircase about 5% above the same
+   level held 100 ns. Its tail of 19 ns cannot be told from the level over
+   a 6 ns window. The revised amplifier settles faster, and the table gives
+   the same check at each corner with the staircases of commit 2249ec0, 25 ns
+   steps in the lower half and 15 ns in the upper one.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - tail, lower / upper staircase
+        - slope error, binding ranges
+        - slope error, stretch ranges
+      * - typ
+        - 6.23 / 5.53 ns
+        - 0.0000 / 0.0027
+        - 0.0001 / 0.011
+      * - slow_hot
+        - 8.86 / 8.97 ns
+        - 0.0004 / 0.0033
+        - 0.0008 / 0.036
+      * - slow_cold
+        - 8.40 / 7.76 ns
+        - 0.0000 / 0.0038
+        - 0.0002 / 0.032
+      * - fast_cold
+        - 3.72 / 2.80 ns
+        - 0.0000 / 0.0011
+        - 0.0001 / 0.0011
+      * - fast_hot
+        - 4.07 / 3.22 ns
+        - 0.0000 / 0.0014
+        - 0.0002 / 0.0067
+
+   The figures come from bench ``reference_chain`` on commit 2249ec0 with
+   tag ``amp-final`` merged. Every binding slope reads within 0.004 of the
+   settled one. The stretch slope from -11 to -10 dBm reads 0.542 against a
+   settled 0.578 at slow_hot, and misses the 0.02 of the check there and at
+   slow_cold (section 6.10).
+
+6.10 Top steps near the output rail
+   With 15 ns steps throughout, the chain check read -10 dBm 2.1% low at
+   typ, and -11 and -10 dBm 2.3% and 4.6% low at slow_hot. The stretch
+   slope from -11 to -10 dBm then read 0.084 below the settled one at typ
+   and 0.10 at slow_hot and slow_cold. OUT lies within about 0.1 V of
+   ground there, and the output stage leaves the linear tail that the fit
+   assumes. The two top steps of transfer_high are now held 45 ns. That
+   mends typ and the fast corners, and leaves 0.036 at slow_hot and 0.032
+   at slow_cold. Holding them longer costs about 4% of transfer_high for
+   each 15 ns, and was not taken, because the stretch row keeps its verdict
+   there (0.542 against its 0.3 at slow_hot).
+
+6.11 Settled top steps refused
+   With the top steps held 45 ns, the chain check at fast_cold printed no
+   stretch figure. Its tail is 1.6 ns, so a 45 ns step has settled, and its
+   fitted level lay 10 uV from the end of a window that moved 5 uV. The
+   reach test allowed twice the window's own change and refused the step. A
+   fitted level may now also lie within 1e-4 of the step's change from its
+   end (commit 2d5e4a8).
+
+6.12 Windows of 20 ns read high
+   The shared -30 dBm window was first held 20 ns. Against bench
+   ``reference_window`` at typ, the function and noise benches then read
+   the -30 dBm change 1.16% high and the drift bench 1.07% and 1.21% high
+   at -20 C and 85 C, outside the 1% of the check. Read by the same code
+   over its first 20 ns, the 32-point record itself reads 0.80% high at typ
+   and 1.81% high at slow_hot, so most of the error is the reading and not
+   the carrier. The step holds a small part that settles more slowly than
+   the fitted tail, which a single short window cannot separate from the
+   level. Over 34 ns the same record reads 0.13% high at typ and 0.43% high
+   at slow_hot, and the window is held 34 ns (commit 4b513c5).
+
+6.13 Lower staircase of 15 ns steps read high
+   With 15 ns steps, transfer_low at typ read the -30 dBm responsivity as
+   11179 V/W, 1.89% above bench ``reference``, with every level from -41 to
+   -28 dBm 1.6 to 1.9% high and its slopes within 0.011. The chain check of
+   section 6.9 had read the same staircase within 0.001 in slope and 0.3% in
+   level, with no carrier. The opening steps, which give the tail's shape,
+   move OUT by only 0.2 to 0.5 mV, and over a 6 ns window beside the
+   carrier's ripple that shape is poorly set. Read again with the shape
+   taken from other steps, or from 6 or 10 ns after each edge, the same
+   record gave 8934 to 11221 V/W. At slow_hot the 15 ns staircase left no
+   step read at all. The lower staircase keeps its 25 ns steps,
+   read from 8 ns after each edge. The upper staircase, whose opening steps
+   move OUT by 10 mV and more, keeps its 15 ns steps.
+
+6.14 Check against the 32-point reference
+   Benches ``reference`` and ``reference_window`` hold the settled levels at
+   32 points a cycle with reltol 1e-6 and a plain tone, at typ and slow_hot,
+   on commit 91715a5 with tag ``amp-first`` merged. ``python3 -m
+   measure.compare`` reads each bench record beside them at the same corner,
+   over the levels that the bench's figures read. The coupling capacitor
+   that tag ``amp-final`` changed holds no DC level, so the settled levels
+   stand for both tags. The table gives the largest error of each bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench, run
+        - typ
+        - slow_hot
+      * - transfer_low, 25 ns steps, commit 2249ec0 (amp-final)
+        - levels +0.23 to +0.53%, slopes within 0.0114
+        - levels -0.09 to +0.47%, slope from -41 to -40 dBm +0.0204
+      * - transfer_high, 15 ns steps, commit 4b513c5 (amp-first)
+        - levels +0.10 to +0.29%, slopes within 0.0010
+        - levels +0.12 to +0.82%, slopes within 0.0020
+      * - function and noise, 34 ns window, commits 4b513c5 (typ) and 5b20814
+        - +0.52%
+        - +0.83%
+      * - drift at -20 C and 85 C, 34 ns windows, same commits
+        - +0.50%, +0.58%
+        - +0.70%, +0.83%
+      * - model sweep at -40, -30 and -15 dBm, commit 14c4939 (amp-first)
+        - +0.51 to +0.56%
+        - +0.83 to +1.01%
+
+   Every figure lies within 1% and 0.02 dB/dB but two. The model sweep's
+   -15 dBm level at slow_hot reads 1.01% high (section 9.8). The slope of
+   transfer_low from -41 to -40 dBm at slow_hot reads 0.0204 above the
+   reference. The reference's -41 dBm step is its first after zero input,
+   which carries the larger error of that step, so part of this is the
+   reference's own reading. A reference with a lead-in step below -41 dBm
+   was not run. On the
+   earlier amplifier, at 8 points a cycle and before the shorter windows
+   and steps, bench ``function`` read +0.31% and bench ``drift`` +0.13% and
+   +0.00% at typ against ``reference_window`` of commit 11e2001, which then
+   held its windows 80 ns. Its slow_hot reference was not run.
+
+6.15 CPU time of the second stage
+   Each bench ran once at typ and once at slow_hot, with ``signoff sim
+   signoff/labsqd.toml BENCH --corner CORNER -j 1 --samples 0`` inside
+   ``/usr/bin/time``, on the commits of section 6.14. The other corners are
+   scaled from typ and slow_hot by the corner spread of section 6.4, and the
+   20 drift samples at typ by the typ run. The amplifier's own benches ran
+   at typ alone and bench ``rail`` at slow_cold alone. The machine was
+   shared with other work throughout: bench ``startup`` at typ on a clone
+   of commit fcb9fbb took 18.7, 17.5, 20.5 and 19.9 CPU-s at 17:46, 18:43,
+   19:45 and 20:04, against 8.4 to 8.7 CPU-s on the idle machine and
+   15 CPU-s on the slower host. The figures are scaled to the slower host by
+   15 s over their mean of 19.1 s, a factor of 0.784. The table gives the
+   result.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench
+        - runs in CI
+        - CPU-min here, typ / slow_hot a run
+        - CPU-min on the slower host, all runs
+        - the same in the run of commit c5bfcce
+      * - transfer_high
+        - 5
+        - 9.80 / 10.88
+        - 42.3
+        - 108.4
+      * - transfer_low
+        - 5
+        - 12.86 / 13.65
+        - 53.3
+        - 77.4
+      * - drift
+        - 25
+        - 2.12 / 2.38
+        - 43.7
+        - 74.9
+      * - model
+        - 2
+        - 10.49 / 11.64
+        - 17.3
+        - 27.8
+      * - fits, and fits under fault ``gain_resistors_swapped``
+        - 2 and 2
+        - 3.23 at typ
+        - 10.7
+        - 26.2, the model under the same fault
+      * - function, noise, startup, stability, supply, rail
+        - 45
+        - 0.91, 1.07, 0.31, 0.09, 0.13 at typ, rail 0.11 at slow_cold
+        - 12.4
+        - 19.0
+      * - step
+        - 5
+        - 2.41 at typ
+        - 9.5
+        - none
+      * - startup under fault ``startup_disabled``
+        - 5
+        - 0.31 at typ
+        - 1.2
+        - 1.3
+      * - pytest
+        - 1
+        - 5.12 for the whole suite
+        - 4.0
+        - about 6
+
+   The benches and pytest come to about 194 CPU-min on the slower host.
+   With about 7 CPU-min for the packages, layouts, extraction, DRC and LVS,
+   taken from the run of commit c5bfcce, the whole CI run is estimated at
+   about 201 CPU-min, against 325.8 on commit fcb9fbb. It misses the budget
+   of 150 by about 50 CPU-min. Scaled by the fixed factor of 1.79 of an
+   idle machine, the same runs would give about 450 CPU-min, which counts
+   the load of this machine twice. The CI run itself was not made. The
+   drift bench, whose 20 samples each hold two 34 ns windows, and the two
+   staircases hold 70% of the estimate. Bench ``step`` of the revised
+   amplifier saves every node and holds 70 ns of carrier at each corner.
+
 7 Compressing load
 ==================
 
@@ -999,6 +1269,69 @@ labsqd design notes
    each step with the second op-amp's feedback factor doubled, and the tail
    fit could not read the sweep. The bench then prints no ``err_db``, which
    fails row ``model``, and still prints the model's own figures.
+
+9.7 Sweep of 15 ns steps read high
+   With the revised amplifier the model's transistor sweep was first run
+   in 15 ns steps, as the transfer staircases. Its steps are 2.5 dB, so each
+   step has reached only about three quarters of its level after 15 ns, and
+   the tail fitted over the opening steps came out at 14.4 ns at slow_hot
+   against the 9.0 ns that 1 dB steps give. The sweep then read the -30 dBm
+   change 6.3% above bench ``reference`` at slow_hot and 2.7% above it at
+   typ, and row ``model`` read 0.262 dB at slow_hot, nearly all of it the
+   sweep's reading. The sweep keeps its 25 ns steps (commit 14c4939).
+
+9.8 Model fitted on the revised amplifier
+   The model bench ran at typ and slow_hot on the amplifier of tag
+   ``amp-first`` (commit 14c4939, sweep in 25 ns steps), and bench ``fits``
+   at typ on the amplifier of tag ``amp-final`` (commit 5b20814), whose only
+   circuit change is the smaller coupling capacitor of the class-AB sink.
+   No fit needed a change. The table gives the figures.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - typ, model
+        - slow_hot, model
+        - typ, fits on amp-final
+      * - err_db, worst from -40 to -15 dBm
+        - 0.025
+        - 0.024
+        - not run by fits
+      * - resp_v_per_w
+        - 11088
+        - 6528
+        - 11088
+      * - hold_pole_mhz
+        - 62.1
+        - 53.2
+        - 61.9
+      * - amp_pole_mhz
+        - 27.3
+        - 17.3
+        - 27.5
+      * - gain
+        - 2.992
+        - 2.990
+        - 2.992
+      * - settle_ns, model step to -30 dBm
+        - 30.2
+        - 46.0
+        - 30.0
+      * - nep_pw
+        - 13.95
+        - 25.63
+        - 13.95
+
+   The model now agrees with the transistors within 0.025 dB at both
+   corners, against 0.096 and 0.108 dB on the earlier amplifier. The
+   faster amplifier pole takes the model's 1% settling from 40.5 to 30.2 ns
+   at typ. The model carries no slew limit. The revised output stage is
+   class AB and its large step settles within the 60 ns of row
+   ``step_settle``, so the one-pole follower of ``model/labsqd.sv`` was
+   kept. Against bench ``reference`` the sweep reads -40, -30 and -15 dBm
+   0.51 to 0.56% high at typ and 0.83 to 1.01% high at slow_hot, so the
+   -15 dBm level at slow_hot lies just outside the 1% of the check.
 
 10 Records and design checks
 ============================

@@ -14,14 +14,16 @@ LEVEL_TOLERANCE = 0.005      # dB, a plateau's allowed wander
 SHORTEST_STEP   = 2e-9       # s, shorter runs are edges
 SETTLE_WINDOW   = 5e-9       # s, averaged at the end of each step
 
-TAIL_SKIP       = 12e-9      # s, edge response left out of each tail fit
+TAIL_SKIP       = 8e-9       # s, edge response left out of each tail fit
 TAIL_BIN        = 0.25e-9    # s, bin width, many carrier cycles
 TAIL_BINS_MIN   = 16         # bins a step needs for its tail fit
 TAIL_SHORTEST   = 0.2        # ns, least time constant of a tail shape
 TAIL_LONGEST    = 60.0       # ns, greatest time constant of a tail shape
 TAIL_OPENING    = 4          # opening steps whose tails give the shape
 TAIL_REACH      = 2.0        # greatest extrapolation, in units of the fitted window's own change
+TAIL_FLOOR      = 1e-4       # extrapolation always allowed, as a share of the step's change
 TAIL_ITERATIONS = 1200
+SIMPLEX_SIZE    = 1e-10      # relative size of a simplex that has converged
 
 
 @dataclass
@@ -120,8 +122,16 @@ def _cost(u, change, scale, shape):
     return value if np.isfinite(value) else np.inf
 
 
+def _collapsed(points, values):
+    """True once the simplex has shrunk onto one point, where more steps move nothing."""
+    if not np.isfinite(values[-1]):
+        return False
+    size = max(float(np.max(np.abs(point - points[0]) / (np.abs(points[0]) + 1e-12))) for point in points[1:])
+    return size < SIMPLEX_SIZE and values[-1] - values[0] <= SIMPLEX_SIZE * abs(values[0])
+
+
 def _simplex(cost, start, spread):
-    """Nelder-Mead minimum of cost, a fixed number of iterations from start."""
+    """Nelder-Mead minimum of cost from start, in at most a fixed number of iterations."""
     points = [np.array(start, dtype=float)]
     for index in range(len(start)):
         point = np.array(start, dtype=float)
@@ -133,6 +143,8 @@ def _simplex(cost, start, spread):
         order = np.argsort(values)
         points = [points[i] for i in order]
         values = [values[i] for i in order]
+        if _collapsed(points, values):
+            break
         centre = np.mean(points[:-1], axis=0)
         reflected = 2.0 * centre - points[-1]
         value = cost(reflected)
@@ -215,7 +227,8 @@ def settled_steps(time, dbm, signal):
     # say) is left unread, so that only a figure that needs it fails.
     for index, (level, start, end) in enumerate(runs[1:]):
         value = settled[index]
-        if not abs(value - change[index, -1]) <= TAIL_REACH * abs(change[index, -1] - change[index, 0]) + 1e-6:
+        reach = TAIL_REACH * abs(change[index, -1] - change[index, 0]) + TAIL_FLOOR * abs(change[index, -1]) + 1e-6
+        if not abs(value - change[index, -1]) <= reach:
             value = np.nan
         result.append(Step(level, start, end, zero + value))
 

@@ -13,19 +13,19 @@ import numpy as np
 import pytest
 
 from cases import synthetic
-from measure import MeasureError, benches, loop, rawfile, settling, staircase, transfer
+from measure import MeasureError, benches, compare, loop, rawfile, settling, staircase, transfer
 
 LOW_LEVELS  = list(range(-47, -27))
 HIGH_LEVELS = list(range(-30, -9))
 LOW_STEP    = 25e-9
-HIGH_STEP   = 30e-9
+HIGH_STEP   = 15e-9
 ROOT        = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Settling of OUT through the real amplifier: a real pole and a damped pair,
 # as the chain check reads them at typ and at slow_hot
-SETTLING_TYP      = (12.8e-9, (6.9e-9, 55e6))
-SETTLING_SLOW_HOT = (19.2e-9, (6.8e-9, 45e6))
-TWO_POLES         = (13e-9, 7.7e-9)
+SETTLING_TYP      = (5.3e-9, (3.4e-9, 44e6))
+SETTLING_SLOW_HOT = (9.1e-9, (4.1e-9, 36e6))
+TWO_POLES         = (9.1e-9, 5.3e-9)
 
 
 def write_sweep(folder, name, law, levels, step_s, **options):
@@ -41,7 +41,7 @@ def write_high(folder, law, **options):
     write_sweep(folder, "transfer_high", law, HIGH_LEVELS, HIGH_STEP, **options)
 
 
-def write_single(folder, name, law, hold_s=44e-9, **options):
+def write_single(folder, name, law, hold_s=34e-9, **options):
     corners = [(0.0, -200.0), (5e-9, -200.0), (6e-9, -30.0), (6e-9 + hold_s, -30.0)]
     synthetic.write_raw(folder / f"{name}.raw", [("Transient Analysis", synthetic.record(law, corners, **options))])
 
@@ -85,12 +85,12 @@ def test_missing_signal_fails(tmp_path):
 # ---------------------------------------------------------------- staircase reading
 def test_settled_level_of_a_single_step_known_answer():
     law = synthetic.square_law(10e3)
-    corners = [(0.0, -200.0), (5e-9, -200.0), (6e-9, -30.0), (50e-9, -30.0)]
+    corners = [(0.0, -200.0), (5e-9, -200.0), (6e-9, -30.0), (40e-9, -30.0)]
     record = synthetic.record(law, corners, poles=SETTLING_SLOW_HOT)
     result, tail = staircase.settled_steps(record["time"], record["dbm"], record["out"])
     assert 0.89 - result[1].value == pytest.approx(10e3 * 1e-6, rel=0.006)
-    assert tail.slow_ns == pytest.approx(19.2, rel=0.05)
-    assert 0.89 - record["out"][-1] < 0.95 * 10e3 * 1e-6
+    assert tail.slow_ns == pytest.approx(9.1, rel=0.05)
+    assert 0.89 - record["out"][-1] < 0.97 * 10e3 * 1e-6
 
 
 def test_tail_is_measured_in_the_record():
@@ -100,14 +100,27 @@ def test_tail_is_measured_in_the_record():
         corners = synthetic.staircase(LOW_LEVELS, step_s=LOW_STEP)
         record = synthetic.record(law, corners, poles=poles)
         tails.append(staircase.settled_steps(record["time"], record["dbm"], record["out"])[1])
-    assert tails[0].slow_ns == pytest.approx(12.8, rel=0.05)
-    assert tails[1].slow_ns == pytest.approx(19.2, rel=0.05)
-    assert tails[0].ring_mhz == pytest.approx(55.0, rel=0.05)
+    assert tails[0].slow_ns == pytest.approx(5.3, rel=0.05)
+    assert tails[1].slow_ns == pytest.approx(9.1, rel=0.05)
+    assert tails[0].ring_mhz == pytest.approx(44.0, rel=0.05)
+
+
+def test_settled_long_steps_at_the_top_are_read():
+    law = synthetic.square_law(10e3)
+    corners = synthetic.staircase(HIGH_LEVELS[:-2], step_s=HIGH_STEP)
+    now = corners[-1][0]
+    for level in HIGH_LEVELS[-2:]:
+        corners += [(now + 1e-9, level), (now + 45e-9, level)]
+        now += 45e-9
+    record = synthetic.record(law, corners, poles=(1.5e-9, (1.0e-9, 150e6)))
+    result, _ = staircase.settled_steps(record["time"], record["dbm"], record["out"])
+    assert all(np.isfinite(step.value) for step in result)
+    assert 0.89 - result[-1].value == pytest.approx(law(1e-4), rel=1e-3)
 
 
 def test_step_too_short_for_its_tail_fails():
     law = synthetic.square_law(10e3)
-    corners = synthetic.staircase(LOW_LEVELS, step_s=15e-9)
+    corners = synthetic.staircase(LOW_LEVELS, step_s=11e-9)
     record = synthetic.record(law, corners, poles=SETTLING_TYP)
     with pytest.raises(MeasureError, match="too short"):
         staircase.settled_steps(record["time"], record["dbm"], record["out"])
@@ -204,7 +217,7 @@ def test_chain_reads_a_square_law_as_unit_slopes(tmp_path):
     figures = benches.chain(tmp_path)
     assert figures["slope_deviation"] < 0.01
     assert figures["slope_error"] < 0.01
-    assert figures["low_tail_ns"] == pytest.approx(19.2, rel=0.05)
+    assert figures["low_tail_ns"] == pytest.approx(9.1, rel=0.05)
 
 
 def test_chain_sees_a_bent_law(tmp_path):
@@ -462,3 +475,99 @@ def test_port_dead_record_fails(tmp_path, dead):
     write_port(tmp_path, 0.4 + 0j, 0.3 + 0.1j, **dead)
     with pytest.raises(MeasureError, match="dead"):
         benches.port(tmp_path)
+
+
+# ---------------------------------------------------------------- reference and comparison
+REFERENCE_LEVELS = [-41, -40, -31, -30, -29, -28, -27, -17, -16, -15]
+
+
+def write_reference(folder, law, drift=False):
+    folder.mkdir(parents=True)
+    if not drift:
+        write_sweep(folder, "reference", law, REFERENCE_LEVELS, 30e-9, poles=SETTLING_SLOW_HOT)
+        return
+    for name in ("window", "cold", "hot"):
+        write_single(folder, f"reference_{name}", law, hold_s=54e-9, poles=SETTLING_SLOW_HOT)
+
+
+def test_level_slopes_known_answer():
+    change = {-41.0: 1e-3, -40.0: 1e-3 * 10 ** 0.1, -16.0: 0.5, -15.0: 0.5 * 10 ** 0.05}
+    slopes = benches.level_slopes(change)
+    assert slopes == {-40.0: pytest.approx(1.0), -15.0: pytest.approx(0.5)}
+
+
+def test_level_slopes_refuse_the_wrong_side():
+    with pytest.raises(MeasureError, match="wrong side"):
+        benches.level_slopes({-41.0: -1e-3, -40.0: 1e-3})
+
+
+def test_reference_known_answer(tmp_path):
+    law = synthetic.log_knee(10e3, knee_dbm=-18.0)
+    write_reference(tmp_path / "typ", law)
+    figures = benches.reference(tmp_path / "typ")
+    truth = synthetic.expected_slopes(law, [-16, -15])[0]
+    assert figures["resp_v_per_w"] == pytest.approx(law(1e-6) / 1e-6, rel=0.002)
+    assert figures["slope_m40"] == pytest.approx(1.0, abs=0.005)
+    assert figures["slope_m15"] == pytest.approx(truth, abs=0.005)
+    assert truth < 0.97
+
+
+def test_reference_without_its_levels_fails(tmp_path):
+    (tmp_path / "typ").mkdir()
+    write_sweep(tmp_path / "typ", "reference", synthetic.square_law(10e3), [-41, -40, -30], 60e-9,
+                poles=SETTLING_TYP)
+    with pytest.raises(MeasureError, match="lacks"):
+        benches.reference(tmp_path / "typ")
+
+
+@pytest.mark.parametrize("scale, outside", [(1.005, 0), (0.5, 1)])
+def test_compare_sees_a_level_error(tmp_path, scale, outside):
+    law = synthetic.log_knee(10e3, knee_dbm=-18.0)
+    write_reference(tmp_path / "reference" / "typ", law)
+    bench = tmp_path / "transfer_low" / "typ"
+    bench.mkdir(parents=True)
+    write_low(bench, lambda power: scale * law(power), poles=SETTLING_TYP)
+    rows = compare.compare([str(tmp_path / "reference" / "typ"), str(bench)])
+    levels = {name: error for _, name, error, unit in rows if unit == "%"}
+    slopes = [error for _, _, error, unit in rows if unit != "%"]
+    assert levels["level_m30"] == pytest.approx((scale - 1) * 100, abs=0.1)
+    assert set(levels) == {"level_m41", "level_m40", "level_m31", "level_m30", "level_m29", "level_m28"}
+    assert max(abs(error) for error in slopes) < 0.005
+    assert (compare.judge(rows) > 0) == outside
+
+
+def test_compare_sees_a_bent_slope(tmp_path):
+    law = synthetic.log_knee(10e3, knee_dbm=-18.0)
+    write_reference(tmp_path / "reference" / "typ", law)
+    bench = tmp_path / "transfer_high" / "typ"
+    bench.mkdir(parents=True)
+    write_high(bench, synthetic.log_knee(10e3, knee_dbm=-24.0), poles=SETTLING_TYP)
+    rows = compare.compare([str(tmp_path / "reference" / "typ"), str(bench)])
+    slope = {name: error for _, name, error, _ in rows}["slope_m15"]
+    assert slope < -0.1
+
+
+def test_compare_drift_ends(tmp_path):
+    law = synthetic.square_law(10e3)
+    write_reference(tmp_path / "reference" / "slow_hot", law, drift=True)
+    bench = tmp_path / "drift" / "slow_hot"
+    bench.mkdir(parents=True)
+    write_drift(bench, (10.2e3, 9.9e3), (0.890, 0.8905, 0.8903))
+    rows = {name: error for _, name, error, _ in compare.compare([str(tmp_path / "reference" / "slow_hot"), str(bench)])}
+    assert rows["resp_cold"] == pytest.approx(2.0, abs=0.1)
+    assert rows["resp_hot"] == pytest.approx(-1.0, abs=0.1)
+
+
+def test_compare_refuses_mixed_corners(tmp_path):
+    for corner in ("typ", "slow_hot"):
+        (tmp_path / corner).mkdir()
+    with pytest.raises(MeasureError, match="more than one corner"):
+        compare.compare([str(tmp_path / "typ"), str(tmp_path / "slow_hot")])
+
+
+def test_compare_without_a_reference_fails(tmp_path):
+    bench = tmp_path / "transfer_low" / "typ"
+    bench.mkdir(parents=True)
+    write_low(bench, synthetic.square_law(10e3), poles=SETTLING_TYP)
+    assert compare.main([str(bench)]) == 1
+    assert compare.main([str(tmp_path / "empty")]) == 1
