@@ -12,6 +12,7 @@ Vdbm   dbm 0 PWL(0 -200 5n -200 6n -15 75n -15)
 .control
 * -15 dBm from the zero-input operating point; no rejected carrier steps
 option trtol = 50
+save v(dbm) v(out) v(vdd) v(idd) v(xdut.colr)
 tran 1n 75n 0 $&carrier_step
 let colr = v(xdut.colr)
 write step.raw v(dbm) v(out) v(vdd) v(idd) colr
