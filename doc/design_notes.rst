@@ -308,6 +308,18 @@ labsqd design notes
    CPU-min a run on this host for 75 ns of carrier, and the supply bench
    about 0.14 CPU-min.
 
+2.11 Drift raised by the revised amplifier
+   The CI run on commit 230ae3f gave the figures of section 2.10 again at
+   every corner, to the printed digits for the gain, step, supply and
+   power-down rows. It also gave the zero-input drift from -20 to 85 C as
+   0.319 uW at typ, 0.358 uW at both slow corners, 0.260 uW at fast_cold
+   and 0.326 uW at fast_hot, and 0.406 uW at worst over 20 samples at typ.
+   The CI run on commit c5bfcce, with the first amplifier, gave 0.034 to
+   0.190 uW and 0.216 uW. Row ``drift`` keeps a margin of more than two to
+   its 1 uW, and the drift at slow_cold and 1.32 V rose in the same way
+   (``doc/design_checks.rst`` section 3.2). The share of the op-amps' own
+   offset drift in this rise was not separated by a run.
+
 3 Bias
 ======
 
@@ -854,7 +866,7 @@ labsqd design notes
    at typ alone and bench ``rail`` at slow_cold alone. The machine was
    shared with other work throughout: bench ``startup`` at typ on a clone
    of commit fcb9fbb took 18.7, 17.5, 20.5 and 19.9 CPU-s at 17:46, 18:43,
-   19:45 and 20:04, against 8.4 to 8.7 CPU-s on the idle machine and
+   19:45 and 20:04, against 16.5 CPU-s on the same machine when idle and
    15 CPU-s on the slower host. The figures are scaled to the slower host by
    15 s over their mean of 19.1 s, a factor of 0.784. The table gives the
    result.
@@ -917,12 +929,75 @@ labsqd design notes
    With about 7 CPU-min for the packages, layouts, extraction, DRC and LVS,
    taken from the run of commit c5bfcce, the whole CI run is estimated at
    about 201 CPU-min, against 325.8 on commit fcb9fbb. It misses the budget
-   of 150 by about 50 CPU-min. Scaled by the fixed factor of 1.79 of an
-   idle machine, the same runs would give about 450 CPU-min, which counts
-   the load of this machine twice. The CI run itself was not made. The
+   of 150 by about 50 CPU-min. The CI run itself was not made for this
+   estimate (section 6.16 gives the run). The
    drift bench, whose 20 samples each hold two 34 ns windows, and the two
    staircases hold 70% of the estimate. Bench ``step`` of the revised
    amplifier saves every node and holds 70 ns of carrier at each corner.
+
+6.16 Whole CI run after the amplifier revision
+   ``bash .ci/run`` on a clean clone of commit 230ae3f, with an empty HOME,
+   passed in 42 min of wall time and 220.2 CPU-min (13114 s user, 95 s
+   system, printed by ``.ci/run``) on an eight-core Xeon at 2.0 GHz of this
+   machine kind. Both configurations ran. The models configuration ended
+   SIGNOFF OPEN with the two own rows of section 2.10 on the pending list,
+   and the layout configuration ended SIGNOFF PASS. Bench ``startup`` at
+   typ on a clone of commit fcb9fbb took 16.5 CPU-s twice on the same
+   machine, idle, just before the run. Scaled by 15 s over 16.5 s, the run
+   takes about 200 CPU-min on the slower host, against the budget of 150
+   and 325.8 CPU-min for commit fcb9fbb. The table gives the time of each
+   bench, read from its run folders, whose single-thread runs each held one
+   core.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench
+        - runs
+        - min here
+        - the same in the run of commit c5bfcce, slower host
+      * - transfer_low
+        - 5
+        - 58.0
+        - 77.4
+      * - transfer_high
+        - 5
+        - 47.8
+        - 108.4
+      * - drift
+        - 25
+        - 45.7
+        - 74.9
+      * - model
+        - 2
+        - 20.2
+        - 27.8
+      * - step
+        - 5
+        - 8.3
+        - none
+      * - fits, and fits under fault ``gain_resistors_swapped``
+        - 2 and 2
+        - 5.7 and 5.7
+        - 26.2, the model under the same fault
+      * - function, noise, startup, stability, supply, rail
+        - 45
+        - 11.9
+        - 19.0
+      * - startup under fault ``startup_disabled``
+        - 5
+        - 1.2
+        - 1.3
+
+   pytest took 5.2 min of the serial part, and the packages, layouts,
+   extraction, DRC, LVS and the layout rows the rest. The two staircases
+   and drift hold 152 of the 220 CPU-min. Levers were taken in sections
+   6.4 and 6.7 to 6.14, and whole runs are recorded in sections 6.5, 6.6
+   and here. ``ci_cpu_budget`` stays on the pending list with this figure.
+   The
+   levers left are a lower staircase of shorter steps, which needs a
+   reading that holds beside the carrier ripple (section 6.13), and fewer
+   drift windows, since each of the 25 runs holds two 34 ns windows.
 
 7 Compressing load
 ==================

@@ -328,7 +328,8 @@ not known yet, the row or record that will carry it is named.
        within 60 ns and overshoots by at most 2% of it.
      - Own rows ``step_settle`` (``step.settle_ns``, at most 60 ns) and
        ``step_overshoot`` (``step.overshoot_pct``, at most 2%) on the new
-       bench ``step`` at every corner.
+       bench ``step`` at every corner. In the CI run on commit 230ae3f the
+       step settles in 20.75 to 45.75 ns with at most 1.68% overshoot.
    * - G2
      - medium
      - At zero input, VDD from 1.08 to 1.32 V moved OUT 6.4 mV at typ
@@ -345,7 +346,11 @@ not known yet, the row or record that will carry it is named.
        (``supply.zero_shift_uw``) on the new bench ``supply``: the shift of
        the zero-input output from 1.08 to 1.32 V, at most 0.25 uW at the
        input. The same bench records VDD to OUT at 1 kHz, 1 MHz and
-       10 MHz.
+       10 MHz. In the CI run on commit 230ae3f the gain is 43.3 to 59.2 dB
+       and the shift 0.126 to 0.455 uW, so both rows stay open on the
+       pending list with their attempts (``doc/design_notes.rst`` sections
+       2.6 and 2.7). VDD reaches OUT at -37.7 to -40.2 dB at 1 kHz, -13.4
+       to -18.4 dB at 1 MHz and +1.4 to +3.7 dB at 10 MHz.
    * - G3
      - low
      - Drift at ss, wcs, -20 to 85 C and 1.32 V was 0.300 uW on the nominal
@@ -380,7 +385,7 @@ not known yet, the row or record that will carry it is named.
      - The path through the gain network is opened, or its ends held at one
        potential, in power-down, for at most 1 uA.
      - Own row ``pd_supply`` (``startup.pd_supply_ua``, at most 1 uA) at
-       every corner.
+       every corner, 0.007 to 0.621 uA in the CI run on commit 230ae3f.
    * - G6
      - medium
      - A design check that could not run read as run. ``make port`` against
@@ -438,8 +443,10 @@ not known yet, the row or record that will carry it is named.
        staircase steps.
      - The CPU time of each bench and of the whole run, each with the host
        reference, in ``doc/design_notes.rst`` section 6.
-       ``ci_cpu_budget`` stays in ``signoff/pending`` until the budget
-       holds.
+       The CI run on commit 230ae3f took 220.2 CPU-min on a host whose
+       reference run takes 16.5 CPU-s, about 200 CPU-min on the slower
+       host, so ``ci_cpu_budget`` stays in ``signoff/pending``
+       (``doc/design_notes.rst`` section 6.16).
 
 The review of the second-stage plan found three further points that the
 revised design must carry. The table gives them in the same form.

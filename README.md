@@ -52,7 +52,7 @@ The top cell `labsqd` has six ports.
 | RFIN | in        | 61.5 GHz tone from the coupler tap, terminated on chip in rppd |
 | VREF | in        | output reference, 0.89 V +/- 10 mV |
 | PD   | in        | power-down, active high, CMOS level to VDD |
-| OUT  | out       | VREF plus offset at zero input, falling with power; VDD in power-down |
+| OUT  | out       | VREF plus offset at zero input, falling with power; in power-down pulled near VSS at first, then left to the gain network, which leads it back toward VREF |
 | VDD  | supply    | 1.08 to 1.32 V |
 | VSS  | ground    | substrate and RF ground |
 
@@ -60,49 +60,47 @@ The top cell `labsqd` has six ports.
 
 ### 3.1 Sign-off run
 
-This section gives the figures of the last whole CI run. That run was made
-before the amplifier revision, so the revised amplifier's own rows
-`supply_zero`, `step_settle`, `step_overshoot`, `pd_supply` and `opamp_gain`
-have no CI figure here yet, and the figures of the amplifier below are those
-of the earlier amplifier.
+This section gives the figures of the last whole CI run, `bash .ci/run` on a
+clean clone of commit 230ae3f with an empty HOME. It ran `signoff run
+signoff/labsqd.toml` and `signoff run signoff/labsqd_layout.toml` on the
+extracted core and pair, the schematic bias and the revised amplifier.
 
-The datasheet, `doc/datasheet.rst`, gives every figure of the detector with
-its corner, its source (extracted layout, schematic or model) and the run
-that made it. Its figures come from one run of `bash .ci/run` on a clean
-clone of commit c5bfcce, which ran `signoff run signoff/labsqd.toml` and
-`signoff run signoff/labsqd_layout.toml`, and from the model records of
-`make curves`.
+The models configuration ended SIGNOFF OPEN. Every locked binding row is met
+at every corner, the model's agreement included (0.023 dB at typ and
+0.024 dB at slow_hot against 0.5 dB). The planted start-up fault is caught
+by row `startup`, and the planted gain-resistor fault by own row
+`model_responsivity` at slow_hot. Two own rows of the revised amplifier are
+not met and stand on the pending list: `opamp_gain` at every corner and
+`supply_zero` at slow_hot and fast_hot. signoff also noted that the
+operating points of benches `function` and `startup` converged only by
+ngspice's transient fallback. The analog configuration of the drawn cells
+ended SIGNOFF PASS: DRC has no error, LVS matches both cells, and the
+planted layout fault is caught by LVS.
 
-In that run both configurations ended SIGNOFF PASS. In the models
-configuration every binding row is met at every corner, the model's
-agreement included (0.096 dB at typ and 0.108 dB at slow_hot against
-0.5 dB). The planted start-up fault is caught by row `startup`, and the
-planted gain-resistor fault by own row `model_responsivity` at slow_hot. In
-the analog configuration of the drawn cells DRC has no error, LVS matches
-both cells, and the planted layout fault is caught by LVS. The pending list
-holds the two unmet stretch rows, the missed chain check and the CPU
-budget of CI, which signoff does not judge.
+The table gives the project's own rows in that run, at their worst corner.
 
-The project's own rows hold at every corner of the same run. The table
-gives their figures.
+| row | limit | figure | corner |
+|-----|-------|--------|--------|
+| `a1_rail`: first op-amp output below VDD at 1.32 V and VREF 0.88 V, worst of 20 samples (mV) | >= 50 | 77.6 | slow_cold |
+| `release_error`: OUT after power-down release against the operating point of the carrier window (uV) | <= 40 | 1.19 | slow_cold |
+| `supply_zero`: zero-input OUT from 1.08 to 1.32 V, referred to the input (uW) | <= 0.25 | 0.455, not met (0.341 at fast_hot, 0.223 at typ) | slow_hot |
+| `step_settle`: settling to 1% after a step from zero input to -15 dBm (ns) | <= 60 | 45.75 | slow_hot |
+| `step_overshoot`: overshoot after the same step (%) | <= 2 | 1.68 | fast_hot |
+| `pd_supply`: supply current in power-down (uA) | <= 1 | 0.621 | fast_hot |
+| `opamp_gain`: lesser open-loop gain at DC of the two op-amps (dB) | >= 70 | 43.3, not met (55.8 to 59.2 elsewhere) | fast_hot |
+| `hold_pole`: pole of the detector collector at zero input (MHz) | >= 10 | 53.1 | slow_hot |
+| `model_responsivity`: responsivity of the model at -30 dBm (V/W) | >= 4000 | 6528 | slow_hot |
+| `core_responsivity`: collector responsivity of the extracted core alone at -30 dBm (V/W) | >= 1334 | 2456 | fast_hot |
+| `pair_gate`: input capacitance of the extracted pair at 1 MHz (fF) | <= 300 | 128.9 | fast_hot |
 
-| row | limit | figure |
-|-----|-------|--------|
-| `a1_rail`: first op-amp output below VDD, slow_cold at 1.32 V and VREF 0.88 V, worst of 20 samples (mV) | >= 50 | 71.4 |
-| `release_error`: OUT after power-down release against the operating point of the carrier window, worst corner (uV) | <= 40 | 2.4 |
-| `hold_pole`: pole of the detector collector at zero input, typ and slow_hot (MHz) | >= 10 | 58.5, 51.0 |
-| `model_responsivity`: responsivity of the model at -30 dBm, typ and slow_hot (V/W) | >= 4000 | 11058, 6526 |
-| `core_responsivity`: collector responsivity of the extracted core alone at -30 dBm, worst corner (V/W) | >= 1334 | 2456 |
-| `pair_gate`: input capacitance of the extracted pair at 1 MHz, worst corner (fF) | <= 300 | 128.9 |
-
-The run took 70 min 54 s of wall time on eight cores and 347.9 CPU-min of
-user plus system time, printed by `.ci/run`. That is above the 180 CPU-min
-that CI may spend on a two-core machine. The host of that run is an
-eight-core Xeon at 2.0 GHz that runs the same benches 1.9 to 2.4 times
-slower than the host of the earlier runs, where the run before the model
-took 121.4 CPU-min. The miss stands on the pending list as
-`ci_cpu_budget`, with each bench's time in `doc/design_notes.rst` section
-6.6.
+The run took 42 min of wall time on eight cores and 220.2 CPU-min of user
+plus system time, printed by `.ci/run`. The host reference, `signoff sim
+signoff/labsqd.toml startup --corner typ` on a clone of commit fcb9fbb,
+took 16.5 CPU-s on the same idle machine, against 15 CPU-s on the slower
+host of earlier runs. Scaled by that ratio, the run takes about 200 CPU-min
+on the slower host, against a budget of 150 and the 325.8 CPU-min of commit
+fcb9fbb. The miss stands on the pending list as `ci_cpu_budget`, with each
+bench's time in `doc/design_notes.rst` section 6.16.
 
 ### 3.2 Main job
 
