@@ -26,6 +26,18 @@ A beta-multiplier bias feeds both branches and the amplifier, and a
 two-op-amp instrumentation amplifier with a gain of 3 subtracts the two
 collectors and drives OUT.
 
+The first op-amp A1 amplifies the replica collector by 1.5 about VREF, and
+the second op-amp A2 amplifies the difference by 3. Each op-amp is a
+two-stage Miller amplifier with an NMOS input pair and a self-cascoded
+tail. Its output stage is class AB. A PMOS sources the load, and a
+self-cascoded NMOS sinks it. The sink gate follows the first-stage output
+through a coupling capacitor CB and rests at NBIAS through a resistor RB,
+so a falling step turns the sink hard on and OUT does not slew on a fixed
+current.
+
+Both op-amps take their power-down from the inverter of the bias cell. In
+power-down OUT is left to the gain network at VREF (section 5.2).
+
 The block diagram shows the signal path.
 
 .. code-block:: text
@@ -40,7 +52,7 @@ The block diagram shows the signal path.
             │  ┌─┤├──┴──── Qrep x16 ─── COLR ─────────► A1 (1 + R2/R1) ◄── VREF
             │  Rt  Cc                   RL ∥ PMOS, Ch
             │  ┴   (dummy port)
-            └─ NBIAS ─► A1, A2
+            └─ NBIAS, power-down ─► A1, A2
 
 The top cell ``labsqd`` has six ports, listed in the table below.
 
@@ -61,7 +73,8 @@ The top cell ``labsqd`` has six ports, listed in the table below.
      - power-down, active high, CMOS level to VDD
    * - OUT
      - output
-     - VREF plus offset at zero input, falling with power, VDD in power-down
+     - VREF plus offset at zero input, falling with power, left to the gain
+       network at VREF in power-down
    * - VDD
      - supply
      - positive supply
@@ -135,6 +148,11 @@ wcs, 1.08 V, 85 C), slow_cold (ss, wcs, 1.08 V, -20 C), fast_cold (ff, bcs,
    signoff/labsqd.toml``), at VREF 0.89 V with 2 pF on OUT. NEP figures are
    estimates from ``.noise`` at zero input, divided by the responsivity at
    -30 dBm.
+
+   The CI run on commit c5bfcce was made before the amplifier revision, so
+   the figures of sections 3.2 and 3.3 are those of the first amplifier,
+   whose op-amps had a class-A sink. Section 3.4 gives the figures of the
+   revised amplifier from single runs of its benches.
 
 3.2 Characteristics over the corners
    The table gives each figure at the typical corner and its least and
@@ -422,16 +440,126 @@ wcs, 1.08 V, 85 C), slow_cold (ss, wcs, 1.08 V, -20 C), fast_cold (ff, bcs,
    typ the step from -11 to -10 dBm goes the wrong way by 4.3 mV. From -45
    to -28 dBm the stretch window is met at every corner.
 
+3.4 Amplifier and supply rejection
+   The table gives the figures of the revised amplifier at each corner,
+   from single runs of benches ``stability``, ``step`` and ``supply`` on
+   commit 18f7d86, on the extracted core and pair. The zero's shift is
+   referred to the input by bench ``supply`` of commit 7c0dfeb, whose
+   netlists are the same. The step runs from zero input to -15 dBm into
+   2 pF. VDD to OUT is the small-signal gain from the supply to OUT at zero
+   input.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 12 10 10 10 10 10
+
+      * - figure
+        - limit
+        - typ
+        - slow_hot
+        - slow_cold
+        - fast_cold
+        - fast_hot
+      * - A1 open-loop gain at DC (dB)
+        -
+        - 57.8
+        - 59.9
+        - 62.4
+        - 61.0
+        - 43.3
+      * - A2 open-loop gain at DC (dB)
+        -
+        - 62.2
+        - 55.8
+        - 59.2
+        - 57.6
+        - 63.0
+      * - ``opamp_gain``: lesser open-loop gain (dB)
+        - at least 70
+        - 57.8, not met
+        - 55.8, not met
+        - 59.2, not met
+        - 57.6, not met
+        - 43.3, not met
+      * - ``step_settle``: settling to 1% of the step (ns)
+        - at most 60
+        - 32.25
+        - 45.75
+        - 41.25
+        - 20.75
+        - 27.00
+      * - ``step_overshoot``: overshoot past the final level (%)
+        - at most 2
+        - 0.004
+        - 0.033
+        - 0.015
+        - 1.638
+        - 1.683
+      * - zero-input OUT from 1.08 to 1.32 V (mV)
+        -
+        - 2.45
+        - 2.94
+        - 2.22
+        - 2.23
+        - 2.81
+      * - ``supply_zero``: the same, referred to the input (uW)
+        - at most 0.25
+        - 0.223
+        - 0.455, not met
+        - 0.171
+        - 0.126
+        - 0.341, not met
+      * - VDD to OUT at 1 kHz (dB)
+        -
+        - -40.2
+        - -38.1
+        - -40.2
+        - -39.6
+        - -37.7
+      * - VDD to OUT at 1 MHz (dB)
+        -
+        - -15.9
+        - -13.4
+        - -14.7
+        - -18.4
+        - -16.9
+      * - VDD to OUT at 10 MHz (dB)
+        -
+        - 2.8
+        - 3.7
+        - 2.9
+        - 1.4
+        - 2.8
+
+   The op-amp gain misses 70 dB at every corner. The input pair has about
+   0.2 V of drain margin, which holds the first stage near 25 dB, and at
+   fast_hot A1's output sits about 0.12 V below VDD, where its output PMOS
+   leaves saturation. The zero's shift misses 0.25 uW at slow_hot and
+   fast_hot, because it follows the op-amps' gain. Both misses stand in
+   ``signoff/pending``. Over 20 mismatch samples at
+   typ (bench ``supply``, commit 18f7d86, the default fixed seed) the zero
+   moves 0.13 to 4.38 mV from 1.08 to 1.32 V, with a sigma of 1.02 mV, which
+   is 0.012 to 0.397 uW at the input. Seven of the 20 samples exceed
+   0.25 uW.
+
 4 Typical characteristics
 =========================
 
 The curves below come from the model (``model/labsqd.sv``), fitted at each
 corner from block simulations of the extracted core and pair and the
 schematic bias and amplifier. They were made by ``make curves`` and ``make
-datasheet`` on commit c5bfcce. Each corner is shown at its own
-temperature. The model agrees with the transistors within 0.5 dB from -40 to
--15 dBm at typ and slow_hot. Above -12 dBm its load is an extrapolation
-(section 7).
+datasheet`` on commit c5bfcce, before the amplifier revision, so they carry
+the fits of the first amplifier. ``make curves`` has not been run on the
+revised amplifier. Each corner is shown at its own temperature. The model
+agrees with the transistors within 0.5 dB from -40 to -15 dBm at typ and
+slow_hot. Above -12 dBm its load is an extrapolation (section 7).
+
+The model was fitted again on the revised amplifier at typ and slow_hot
+alone (section 7). The revision leaves the core, the gain of 3 and the
+transfer as they were, and the refitted responsivity at -30 dBm differs
+from that of the curves by under 0.3%. The refitted amplifier pole is
+faster, so the settling times of section 4.5 are those of the first
+amplifier.
 
 4.1 Transfer
    OUT against available input power from -50 to 0 dBm, in 0.25 dB steps.
@@ -466,7 +594,8 @@ temperature. The model agrees with the transistors within 0.5 dB from -40 to
 
 4.5 Model figures at each corner
    The table gives the model's figures at each corner and its own
-   temperature, from the same runs of ``make curves``. The drift is the
+   temperature, from the same runs of ``make curves`` with the first
+   amplifier. The drift is the
    spread of the zero-input output over -20, 27 and 85 C divided by the
    smaller responsivity of the two ends, without mismatch. The amplifier
    pole is the 3 dB point of OUT over COLD. That response has a shelf at
@@ -559,13 +688,16 @@ temperature. The model agrees with the transistors within 0.5 dB from -40 to
         - 0.515
 
 5.2 Power-down
-   PD high turns off the bias, both rectifier branches and both op-amps, and
-   pulls OUT to VDD. The gain network still passes current between OUT and
-   VREF. After PD is released the bias starts within the time given in
-   section 3, and OUT returns to its zero-input value.
+   PD high turns off the bias, both rectifier branches and both op-amps. The
+   power-down inverter of the bias cell pulls the first-stage output of each
+   op-amp to VDD and NBIAS to VSS, so both output devices are off. OUT is
+   then left to the gain network, which rests at VREF, and no current flows
+   between the rails and VREF. After PD is released the bias starts, CB
+   recharges through RB to its operating voltage, and OUT returns to its
+   zero-input value.
 
-   The table gives the figures of power-down from the same CI run as
-   section 3.
+   The table gives the figures of power-down over the five corners, from
+   single runs of benches ``startup`` and ``function`` on commit 18f7d86.
 
    .. list-table::
       :header-rows: 1
@@ -575,26 +707,35 @@ temperature. The model agrees with the transistors within 0.5 dB from -40 to
         - typ
         - max
         - unit
-      * - supply current in power-down, gain network included
-        - 5.7
-        - 10.3
-        - 16.6
+        - limit
+      * - ``pd_supply``: supply current in power-down
+        - 0.007
+        - 0.016
+        - 0.621
         - uA
-      * - OUT below VDD in power-down
-        -
-        - 0.08
-        - 0.14
-        - mV
-      * - bias start-up after PD release
-        - 1.07
-        - 1.43
-        - 1.52
+        - at most 1
+      * - bias start-up, the slower of a VDD ramp and a PD release
+        - 1.38
+        - 1.61
+        - 1.70
         - us
-      * - OUT after release against the zero-input operating point
-        -
-        - 1.2
-        - 2.4
+        - at most 5
+      * - ``release_error``: OUT 3 us after release against the zero-input
+          operating point
+        - 0.19
+        - 0.81
+        - 1.19
         - uV
+        - at most 40
+
+   The supply current in power-down is leakage, and it is highest at
+   fast_hot.
+
+   On entering power-down OUT is first pulled briefly to about -3 mV. The
+   first-stage output rises to VDD and kicks the sink gate up through CB
+   before NBIAS and RB hold it off, so the sink turns on for a moment and
+   pulls OUT to the lower rail. OUT then returns to VREF through the gain
+   network, into its load. This is a limitation of the design.
 
 5.3 Overload and recovery
    A 0 dBm burst drives OUT further down, with no reversal, and the
@@ -602,7 +743,9 @@ temperature. The model agrees with the transistors within 0.5 dB from -40 to
    burst and the time after it until OUT stays within 10% of the -30 dBm
    change of its zero-input value, on the extracted core and pair of commit
    4ecb825 (``make overload``, recorded in ``doc/design_checks.rst`` section
-   5). At slow_hot OUT had not returned when the record ended.
+   5). At slow_hot OUT had not returned when the record ended. These runs
+   were made with the first amplifier, whose op-amps had a class-A sink.
+   The burst has not been run on the revised amplifier.
 
    .. list-table::
       :header-rows: 1
@@ -632,26 +775,48 @@ temperature. The model agrees with the transistors within 0.5 dB from -40 to
 6.1 VREF
    OUT sits at VREF plus the offset at zero input and falls with power, so
    VREF sets the top of the output swing. VREF must stay within 0.88 to
-   0.90 V. At its top and 1.08 V the zero-input output over mismatch comes
-   within 116 mV of VDD at fast_cold (``doc/design_checks.rst`` section 4).
-   VREF feeds the first op-amp's gain network, about 30 kOhm to that
-   op-amp's output, and carries about 5 uA. Its source must be 100 ohm or
-   less. The replica branch cancels the detector's quiescent level, so the
-   systematic offset is a few millivolts. The mismatch offset of section 3
-   is not trimmed in the IP.
+   0.90 V. At its top and 1.08 V the zero-input output over 20 mismatch
+   samples comes within 152.6 mV of VDD at fast_cold, on the extracted core
+   and pair with the revised amplifier (``make window``, commit a33ff2a,
+   ``doc/design_checks.rst`` section 4.2). slow_cold has no such record on
+   the revised amplifier. VREF feeds the first op-amp's gain network, R1 and
+   R2 in series, three rppd units of about 30 kOhm, to that op-amp's
+   output. Its source must be 100 ohm or less. The current of R1 changes
+   with the supply, so the source impedance adds to the zero's supply
+   shift. At 100 ohm it gave 0.40 mV of the zero's shift at typ, from an
+   operating point of bench ``supply`` at 1.08 and 1.32 V on commit
+   33dd6a4, whose amplifier differs from the final one only in CB. The
+   replica branch cancels the detector's quiescent level, so the systematic
+   offset is a few millivolts. The mismatch offset of section 3 is not
+   trimmed in the IP.
 
 6.2 Output load
    OUT drives the next stage's 2 pF sampling input. Each op-amp is stable
    with that load at every corner (section 3). No larger load was
-   simulated. The output settles with the slow time constant of section 3,
-   so a sample taken 100 ns after a level change reads within 1% of the
-   change at every corner.
+   simulated. A step from zero input to -15 dBm settles to 1% of its change
+   within 60 ns at every corner, and overshoots by less than 2% of it
+   (section 3.4), so a sample taken 60 ns after a level change reads within
+   1% of the change.
 
 6.3 Power-down
    PD is a CMOS input referred to VDD and VSS. The bias starts both when
-   VDD ramps with PD low and when PD is released with VDD up. OUT sits at
-   VDD in power-down, above its zero-input level, so a reading taken in
-   power-down cannot be mistaken for a power level.
+   VDD ramps with PD low and when PD is released with VDD up. In power-down
+   OUT rests at VREF, close to its zero-input level, so a reading taken in
+   power-down reads as no input. The next stage must know the state of PD.
+   OUT is then held only by the gain network, six rppd units of about
+   30 kOhm in series to VREF, and the next stage must draw no current from
+   it. A sample taken just after PD rises may read the brief pull of OUT
+   toward VSS of section 5.2 as a large input power.
+
+6.4 Supply rejection
+   Both collectors sit one load drop below VDD, so the supply enters the
+   amplifier as a common-mode input, and the op-amps' finite gain lets part
+   of it through to OUT. Section 3.4 gives the zero's shift over the supply
+   range and the gain from VDD to OUT at each corner. The zero's shift
+   exceeds the limit of row ``supply_zero`` at slow_hot and fast_hot. At
+   10 MHz VDD reaches OUT with a gain above 0 dB at every corner, so supply
+   ripple near 10 MHz passes to OUT unattenuated. The supply of the IP must
+   be filtered there to the level that the system can accept.
 
 7 Behavioural model
 ===================
@@ -667,3 +832,41 @@ hold and amplifier poles are described in ``doc/design_notes.rst`` section
 9. The model does not carry mismatch, start-up, overload recovery or
 behaviour above VDD - 0.1 V at OUT. Above -12 dBm its load is an
 extrapolation of the fit.
+
+The model was fitted again on the revised amplifier at typ and slow_hot
+(bench ``model`` on commit 14c4939, whose amplifier differs from the final
+one only in CB, and bench ``fits`` at typ on commit 5b20814 with the final
+amplifier). No fit needed a change. The table gives the figures of the
+model bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow_hot
+   * - model error against the transistors, -40 to -15 dBm (dB)
+     - 0.025
+     - 0.024
+   * - responsivity at -30 dBm (V/W)
+     - 11088
+     - 6528
+   * - hold pole (MHz)
+     - 62.1
+     - 53.2
+   * - amplifier pole (MHz)
+     - 27.3
+     - 17.3
+   * - settling to 1% after a step to -30 dBm (ns)
+     - 30.2
+     - 46.0
+
+Bench ``fits`` at typ on commit 5b20814 gave 11088 V/W, a hold pole of
+61.9 MHz and an amplifier pole of 27.5 MHz. The model follows OUT through
+one pole and carries no slew limit. The revised output stage is class AB,
+and its large step settles within the limit of row ``step_settle``, so the
+one-pole follower was kept.
+
+In power-down the model sets OUT to VDD. The revised circuit leaves OUT at
+VREF in power-down (section 5.2), so the model's output in power-down does
+not stand for the circuit's.
