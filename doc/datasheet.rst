@@ -144,20 +144,37 @@ wcs, 1.08 V, 85 C), slow_cold (ss, wcs, 1.08 V, -20 C), fast_cold (ff, bcs,
    signoff labels such a run "on the schematic", because the bias is not
    drawn. Model means the Verilator model with its parameters fitted at that
    corner. Unless a figure names another run, it comes from the CI run on
-   commit c5bfcce (``bash .ci/run``, which runs ``signoff run
-   signoff/labsqd.toml``), at VREF 0.89 V with 2 pF on OUT. NEP figures are
-   estimates from ``.noise`` at zero input, divided by the responsivity at
-   -30 dBm.
+   commit 230ae3f, a clean clone run by ``bash .ci/run``, which runs
+   ``signoff run signoff/labsqd.toml`` and ``signoff run
+   signoff/labsqd_layout.toml``, at VREF 0.89 V with 2 pF on OUT. NEP
+   figures are estimates from ``.noise`` at zero input, divided by the
+   responsivity at -30 dBm.
 
-   The CI run on commit c5bfcce was made before the amplifier revision, so
-   the figures of sections 3.2 and 3.3 are those of the first amplifier,
-   whose op-amps had a class-A sink. Section 3.4 gives the figures of the
-   revised amplifier from single runs of its benches.
+   In that run the configuration of the drawn cells ended SIGNOFF PASS, with
+   no DRC error, both cells matched by LVS, and the planted layout fault
+   caught by LVS. The models configuration ended SIGNOFF OPEN. Every locked
+   row is met at every corner, and so is every own row but ``opamp_gain``
+   and ``supply_zero``, which are not met (section 3.4). Both stand in
+   ``signoff/pending``. Its planted faults were caught, the disabled
+   start-up by row ``startup`` and the swapped gain resistors by own row
+   ``model_responsivity``.
+
+   The carrier benches run the tone pre-warped at 8 points a cycle. The
+   function, noise and drift benches read one -30 dBm window of 34 ns. The
+   lower staircase steps every 25 ns and the upper one every 15 ns, and both
+   read each step from 8 ns after its edge. These benches were checked
+   against references at 32 points a cycle at typ and slow_hot, on the
+   commits named in ``doc/design_notes.rst`` section 6.14. They read every
+   level within 1% and every slope within 0.02 dB/dB, but for the slope of
+   the lower staircase from -41 to -40 dBm at slow_hot, 0.0204 high, and
+   the -15 dBm level of the model bench's transistor sweep at slow_hot,
+   1.01% high. The -30 dBm change of the function and noise benches reads
+   0.52% high at typ and 0.83% high at slow_hot.
 
 3.2 Characteristics over the corners
    The table gives each figure at the typical corner and its least and
    greatest value over the five corners of section 2. A figure that the
-   specification bounds is marked with its limit.
+   specification or an own row bounds is marked with its limit.
 
    .. list-table::
       :header-rows: 1
@@ -171,150 +188,196 @@ wcs, 1.08 V, 85 C), slow_cold (ss, wcs, 1.08 V, -20 C), fast_cold (ff, bcs,
         - limit
         - source
       * - responsivity at -30 dBm, staircase from zero input
-        - 6654
-        - 11054
-        - 17737
+        - 6471
+        - 11031
+        - 17740
         - V/W
         - at least 4000
         - extracted
       * - responsivity at -30 dBm, after power-down release
-        - 6605
-        - 11034
-        - 17729
+        - 6490
+        - 11024
+        - 17735
         - V/W
         - at least 4000
         - extracted
       * - NEP at 1 MHz, estimate
-        - 7.5
-        - 12.6
-        - 22.7
+        - 8.2
+        - 14.1
+        - 25.8
         - pW/rtHz
         - at most 80
         - extracted
       * - NEP at 10 kHz, estimate
-        - 15.8
-        - 28.8
-        - 56.1
+        - 15.1
+        - 27.3
+        - 52.7
         - pW/rtHz
         - at most 150, stretch
         - extracted
       * - local slope, -40 to -28 dBm
         - 1.000
-        - 1.001 to 1.004
+        - 1.001 to 1.005
         - 1.007
         - dB/dB
         - 0.3 to 1.3
         - extracted
       * - local slope, -28 to -15 dBm
-        - 0.840
-        - 1.005 to 1.035
-        - 1.120
+        - 0.847
+        - 1.007 to 1.040
+        - 1.109
         - dB/dB
         - 0.3 to 1.3
         - extracted
       * - least output step of 1 dB, -40 to -28 dBm
-        - 172
-        - 286
-        -
+        - 167
+        - 285
+        - 458
         - uV
         - at least 0
         - extracted
       * - least output step of 1 dB, -28 to -15 dBm
-        - 2735
-        - 4568
-        -
+        - 2676
+        - 4562
+        - 7368
         - uV
         - at least 0
         - extracted
       * - OUT at zero input, no mismatch
-        - 0.8890
-        - 0.8925
-        - 0.8962
+        - 0.8940
+        - 0.8961
+        - 0.8989
         - V
         -
         - extracted
       * - zero-input drift, -20 to 85 C, referred to input
-        - 0.034
-        - 0.088
-        - 0.190
+        - 0.260
+        - 0.319
+        - 0.358
         - uW
         - at most 1
         - extracted
-      * - zero-input drift, worst of 20 mismatch samples at typ
+      * - zero-input drift, 20 mismatch samples at typ
+        - 0.232
         -
-        - 0.216
-        -
+        - 0.406
         - uW
         - at most 1
         - extracted
       * - phase margin of A1 and A2 with 2 pF, the lesser
-        - 65.9
-        - 81.9
-        -
+        - 63.0
+        - 68.9
+        - 75.3
         - deg
         - at least 55
         - extracted
+      * - lesser open-loop gain of A1 and A2 at DC, not met
+        - 43.3
+        - 57.8
+        - 59.2
+        - dB
+        - at least 70, own row
+        - extracted
       * - bias start-up, the slower of a VDD ramp and a PD release
-        -
-        - 1.43
-        - 1.53
+        - 1.38
+        - 1.61
+        - 1.70
         - us
         - at most 5
         - extracted
       * - supply power at zero input
-        - 0.394
-        - 0.533
-        - 0.715
+        - 0.472
+        - 0.634
+        - 0.849
         - mW
         - at most 0.8 at typ
         - extracted
-      * - slow time constant of OUT after a step, fitted tail
-        - 9.6
-        - 12.8
-        - 18.4
+      * - supply current in power-down
+        - 0.007
+        - 0.016
+        - 0.621
+        - uA
+        - at most 1, own row
+        - extracted
+      * - zero-input shift from 1.08 to 1.32 V, referred to input
+        - 0.126
+        - 0.223
+        - 0.455
+        - uW
+        - at most 0.25, own row
+        - extracted
+      * - settling to 1% after a step from zero input to -15 dBm
+        - 20.75
+        - 32.25
+        - 45.75
+        - ns
+        - at most 60, own row
+        - extracted
+      * - overshoot after the same step
+        - 0.005
+        - 0.005
+        - 1.683
+        - %
+        - at most 2, own row
+        - extracted
+      * - slow time constant of OUT after a step to -30 dBm, fitted tail
+        - 3.26
+        - 5.90
+        - 9.31
         - ns
         -
         - extracted
       * - hold pole at zero input
-        - 51.0
-        - 58.5
-        -
+        - 53.1
+        - 61.9
+        - 61.9
         - MHz
-        - at least 10
+        - at least 10, own row
         - model fit, typ and slow_hot
       * - model error from -40 to -15 dBm, against the transistors
-        -
-        - 0.096
-        - 0.108
+        - 0.023
+        - 0.023
+        - 0.024
         - dB
         - at most 0.5
         - model, typ and slow_hot
       * - responsivity at -30 dBm of the model
-        - 6526
-        - 11058
-        -
+        - 6528
+        - 11088
+        - 11088
         - V/W
         - at least 4000, own row
         - model, typ and slow_hot
       * - output settling to 1% after a step to -30 dBm
-        -
-        - 40.5
-        - 73.6
+        - 30.0
+        - 30.0
+        - 45.9
         - ns
         -
         - model, typ and slow_hot
 
-   The hold pole, the model error and the model's responsivity are taken at
-   typ and slow_hot only, the corners where the model is compared with the
+   The op-amp gain is not met at any corner, and the zero's supply shift is
+   not met at slow_hot and fast_hot (section 3.4). The supply power at
+   fast_hot is above 0.8 mW, where row ``power`` does not apply. The hold
+   pole, the model error and the model's responsivity are taken at typ and
+   slow_hot only, the corners where the model is compared with the
    transistors. ``make curves`` gives the hold pole and the model's other
-   figures at all five corners (section 4.5). The drift over 20 mismatch
-   samples at the other four corners is recorded in
-   ``doc/design_checks.rst`` section 3, worst 0.73 uW at fast_hot. The
-   zero-input output has a mismatch sigma of 21 to 28 mV over the corners.
+   figures at all five corners with the first amplifier (section 4.5). The
+   drift over 20 mismatch samples at the other four corners was recorded
+   with the first amplifier, worst 0.73 uW at fast_hot
+   (``doc/design_checks.rst`` section 3.1). With the revised amplifier it
+   has been run only at slow_cold with VDD at 1.32 V, 0.356 to 0.535 uW
+   (``doc/design_checks.rst`` section 3.2). The zero-input output of the
+   revised amplifier has a mismatch sigma of 18.7 mV at fast_cold
+   (``doc/design_checks.rst`` section 4.2). The other corners have no
+   record of it with the revised amplifier.
 
 3.3 Figures at each corner
-   The table gives each locked row's figure at each corner, from the same
-   run.
+   The table gives each locked row's figure and each own row's figure at
+   each corner, from the same run. Rows ``core_responsivity`` and
+   ``pair_gate`` belong to the configuration of the drawn cells. The own
+   rows of the amplifier, ``opamp_gain``, ``step_settle``,
+   ``step_overshoot`` and ``supply_zero``, are given in section 3.4.
 
    .. list-table::
       :header-rows: 1
@@ -329,125 +392,175 @@ wcs, 1.08 V, 85 C), slow_cold (ss, wcs, 1.08 V, -20 C), fast_cold (ff, bcs,
         - fast_hot
       * - ``main_typ``, ``main``: responsivity after power-down release (V/W)
         - at least 4000
-        - 11034
-        - 6605
-        - 13002
-        - 17729
-        - 8271
+        - 11024
+        - 6490
+        - 13033
+        - 17735
+        - 8255
       * - ``responsivity``: responsivity at -30 dBm, staircase (V/W)
         - at least 4000
-        - 11054
-        - 6654
-        - 13038
-        - 17737
-        - 8283
+        - 11031
+        - 6471
+        - 13019
+        - 17740
+        - 8309
       * - ``nep``: NEP at 1 MHz, estimate (pW/rtHz)
         - at most 80
-        - 12.6
-        - 22.7
-        - 10.6
-        - 7.5
-        - 16.1
+        - 14.1
+        - 25.8
+        - 11.7
+        - 8.2
+        - 18.5
       * - ``range_low_slope_min``: least slope, -40 to -28 dBm (dB/dB)
         - at least 0.3
         - 1.001
-        - 1.000
+        - 1.001
         - 1.001
         - 1.001
         - 1.000
       * - ``range_low_slope_max``: greatest slope, -40 to -28 dBm (dB/dB)
         - at most 1.3
-        - 1.004
-        - 1.002
-        - 1.006
+        - 1.005
+        - 1.003
         - 1.007
-        - 1.002
+        - 1.007
+        - 1.001
       * - ``range_low_monotonic``: least step, -40 to -28 dBm (uV)
         - at least 0
-        - 286
-        - 172
+        - 285
+        - 167
         - 336
         - 458
         - 215
       * - ``range_high_slope_min``: least slope, -28 to -15 dBm (dB/dB)
         - at least 0.3
-        - 1.005
+        - 1.007
         - 1.003
-        - 1.008
-        - 0.840
-        - 0.958
+        - 1.009
+        - 0.847
+        - 0.961
       * - ``range_high_slope_max``: greatest slope, -28 to -15 dBm (dB/dB)
         - at most 1.3
-        - 1.035
-        - 1.038
-        - 1.120
-        - 1.021
-        - 1.000
+        - 1.040
+        - 1.047
+        - 1.109
+        - 1.022
+        - 1.001
       * - ``range_high_monotonic``: least step, -28 to -15 dBm (uV)
         - at least 0
-        - 4568
-        - 2735
-        - 5410
-        - 7360
-        - 3394
+        - 4562
+        - 2676
+        - 5393
+        - 7368
+        - 3397
       * - ``drift``: zero-input drift, -20 to 85 C (uW)
         - at most 1
-        - 0.088
-        - 0.034
-        - 0.034
-        - 0.041
-        - 0.190
+        - 0.319
+        - 0.358
+        - 0.358
+        - 0.260
+        - 0.326
       * - ``drift_mc``: worst of 20 mismatch samples (uW)
         - at most 1
-        - 0.216
+        - 0.406
         -
         -
         -
         -
       * - ``phase_margin``: lesser of A1 and A2 with 2 pF (deg)
         - at least 55
-        - 81.9
-        - 92.6
-        - 74.2
-        - 65.9
-        - 83.1
+        - 68.9
+        - 75.3
+        - 74.6
+        - 63.2
+        - 63.0
       * - ``startup``: slower of the two sequences (us)
         - at most 5
-        - 1.43
-        - 1.26
-        - 1.52
-        - 1.24
-        - 1.53
+        - 1.61
+        - 1.50
+        - 1.64
+        - 1.38
+        - 1.70
       * - ``power``: supply power at zero input (mW)
         - at most 0.8
-        - 0.533
+        - 0.634
         -
         -
         -
         -
       * - ``model``: model error, -40 to -15 dBm (dB)
         - at most 0.5
-        - 0.096
-        - 0.108
+        - 0.023
+        - 0.024
         -
         -
         -
+      * - ``a1_rail``: A1 output below VDD at 1.32 V and VREF 0.88 V, worst of 20 samples (mV)
+        - at least 50
+        -
+        -
+        - 77.6
+        -
+        -
+      * - ``release_error``: OUT 3 us after release against the zero-input operating point (uV)
+        - at most 40
+        - 0.81
+        - 1.03
+        - 1.19
+        - 0.19
+        - 0.61
+      * - ``pd_supply``: supply current in power-down (uA)
+        - at most 1
+        - 0.016
+        - 0.059
+        - 0.016
+        - 0.007
+        - 0.621
+      * - ``hold_pole``: hold pole of the model fit (MHz)
+        - at least 10
+        - 61.9
+        - 53.1
+        -
+        -
+        -
+      * - ``model_responsivity``: responsivity of the model at -30 dBm (V/W)
+        - at least 4000
+        - 11088
+        - 6528
+        -
+        -
+        -
+      * - ``core_responsivity``: collector responsivity of the core alone (V/W)
+        - at least 1334
+        - 3680
+        - 2483
+        - 5090
+        - 5152
+        - 2456
+      * - ``pair_gate``: input capacitance of the pair at 1 MHz (fF)
+        - at most 300
+        - 120.2
+        - 118.6
+        - 118.4
+        - 124.5
+        - 128.9
 
    The drift bench sets its own temperatures, so slow_hot and slow_cold
-   give the same drift. The stretch window from -28 to -10 dBm is not met
-   at typ, slow_cold and fast_cold, where OUT reaches its lower limit before
-   -10 dBm. Its least slope there is -0.023, 0.024 and 0.002 dB/dB, and at
-   typ the step from -11 to -10 dBm goes the wrong way by 4.3 mV. From -45
-   to -28 dBm the stretch window is met at every corner.
+   give the same drift. Row ``a1_rail`` runs at slow_cold with VDD at
+   1.32 V and VREF at 0.88 V, and the table gives the worst of its 20
+   samples. The stretch window from -28 to -10 dBm is not met at slow_cold
+   and fast_cold, where OUT reaches its lower limit before -10 dBm. Its
+   least slope there is 0.004 and -0.001 dB/dB, and at fast_cold one 1 dB
+   step goes the wrong way by 253 uV. At typ its least slope is 0.302. From
+   -45 to -28 dBm the stretch window is met at every corner.
 
 3.4 Amplifier and supply rejection
-   The table gives the figures of the revised amplifier at each corner,
-   from single runs of benches ``stability``, ``step`` and ``supply`` on
-   commit 18f7d86, on the extracted core and pair. The zero's shift is
-   referred to the input by bench ``supply`` of commit 7c0dfeb, whose
-   netlists are the same. The step runs from zero input to -15 dBm into
-   2 pF. VDD to OUT is the small-signal gain from the supply to OUT at zero
-   input.
+   The table gives the figures of the amplifier at each corner, from
+   benches ``stability``, ``step`` and ``supply`` of the same run. Single
+   runs of the same benches on commit 18f7d86, whose netlists are the same,
+   agree with them within rounding (``doc/design_notes.rst`` section 2.10).
+   The step runs from zero input to -15 dBm into 2 pF. VDD to OUT is the
+   small-signal gain from the supply to OUT at zero input.
 
    .. list-table::
       :header-rows: 1
@@ -490,7 +603,7 @@ wcs, 1.08 V, 85 C), slow_cold (ss, wcs, 1.08 V, -20 C), fast_cold (ff, bcs,
         - 27.00
       * - ``step_overshoot``: overshoot past the final level (%)
         - at most 2
-        - 0.004
+        - 0.005
         - 0.033
         - 0.015
         - 1.638
@@ -536,11 +649,10 @@ wcs, 1.08 V, 85 C), slow_cold (ss, wcs, 1.08 V, -20 C), fast_cold (ff, bcs,
    fast_hot A1's output sits about 0.12 V below VDD, where its output PMOS
    leaves saturation. The zero's shift misses 0.25 uW at slow_hot and
    fast_hot, because it follows the op-amps' gain. Both misses stand in
-   ``signoff/pending``. Over 20 mismatch samples at
-   typ (bench ``supply``, commit 18f7d86, the default fixed seed) the zero
-   moves 0.13 to 4.38 mV from 1.08 to 1.32 V, with a sigma of 1.02 mV, which
-   is 0.012 to 0.397 uW at the input. Seven of the 20 samples exceed
-   0.25 uW.
+   ``signoff/pending``. Over 20 mismatch samples at typ (bench ``supply``
+   on commit 18f7d86, the default fixed seed) the zero moves 0.13 to
+   4.38 mV from 1.08 to 1.32 V, with a sigma of 1.02 mV, which is 0.012 to
+   0.397 uW at the input. Seven of the 20 samples exceed 0.25 uW.
 
 4 Typical characteristics
 =========================
@@ -555,11 +667,16 @@ agrees with the transistors within 0.5 dB from -40 to -15 dBm at typ and
 slow_hot. Above -12 dBm its load is an extrapolation (section 7).
 
 The model was fitted again on the revised amplifier at typ and slow_hot
-alone (section 7). The revision leaves the core, the gain of 3 and the
-transfer as they were, and the refitted responsivity at -30 dBm differs
-from that of the curves by under 0.3%. The refitted amplifier pole is
-faster, so the settling times of section 4.5 are those of the first
-amplifier.
+alone, by the model bench of the CI run on commit 230ae3f (section 3.2).
+The revision leaves the core and the gain of 3 as they were, and the
+refitted responsivity at -30 dBm lies within 0.3% of that of the curves.
+Three figures of the revised amplifier differ from the curves. Its
+amplifier pole is faster, so the settling times of section 4.5 are those
+of the first amplifier. Its NEP at 1 MHz in section 3.2 is about 12%
+higher at typ and slow_hot, so the curves of section 4.3 read low by about
+as much. Its zero-input output moves more over temperature, and its drift
+in section 3.2 is 1.7 to 11 times that of section 4.5 at the same corner,
+so section 4.4 does not stand for it.
 
 4.1 Transfer
    OUT against available input power from -50 to 0 dBm, in 0.25 dB steps.
@@ -656,7 +773,8 @@ amplifier.
 
 4.6 Layout
    The core measures 120.2 um by 146.0 um and the input pair 30.4 um by
-   5.5 um. Both are drawn by ``make layout``.
+   5.5 um. Both are drawn by ``make layout``. The CI run on commit 230ae3f
+   gives their areas as 17552 um2 and 168.2 um2.
 
    .. image:: core_layout.png
 
@@ -697,7 +815,9 @@ amplifier.
    zero-input value.
 
    The table gives the figures of power-down over the five corners, from
-   single runs of benches ``startup`` and ``function`` on commit 18f7d86.
+   benches ``startup`` and ``function`` of the CI run on commit 230ae3f. The
+   bench ``function`` sets PD high again 3 us after its release and ends
+   its record 100 ns later.
 
    .. list-table::
       :header-rows: 1
@@ -720,22 +840,29 @@ amplifier.
         - 1.70
         - us
         - at most 5
-      * - ``release_error``: OUT 3 us after release against the zero-input
-          operating point
+      * - ``release_error``: OUT 3 us after release against the zero-input operating point
         - 0.19
         - 0.81
         - 1.19
         - uV
         - at most 40
+      * - OUT 100 ns after PD rises
+        - -3.8
+        - -3.8
+        - -3.0
+        - mV
+        -
 
    The supply current in power-down is leakage, and it is highest at
    fast_hot.
 
-   On entering power-down OUT is first pulled briefly to about -3 mV. The
-   first-stage output rises to VDD and kicks the sink gate up through CB
-   before NBIAS and RB hold it off, so the sink turns on for a moment and
-   pulls OUT to the lower rail. OUT then returns to VREF through the gain
-   network, into its load. This is a limitation of the design.
+   On entering power-down OUT is first pulled to about -3 mV. The rising
+   first-stage output kicks the sink gate up through CB before NBIAS and RB
+   hold it off, so the sink turns on and pulls OUT to the lower rail. OUT
+   then returns to VREF through the gain network into its load. 100 ns
+   after PD rises OUT is still at -3.0 to -3.8 mV at every corner, and the
+   return to VREF lies beyond the end of the record. The time that it
+   takes has not been simulated. This is a limitation of the design.
 
 5.3 Overload and recovery
    A 0 dBm burst drives OUT further down, with no reversal, and the
@@ -805,8 +932,8 @@ amplifier.
    power-down reads as no input. The next stage must know the state of PD.
    OUT is then held only by the gain network, six rppd units of about
    30 kOhm in series to VREF, and the next stage must draw no current from
-   it. A sample taken just after PD rises may read the brief pull of OUT
-   toward VSS of section 5.2 as a large input power.
+   it. A sample taken after PD rises, before OUT has returned to VREF, may
+   read the pull of OUT toward VSS of section 5.2 as a large input power.
 
 6.4 Supply rejection
    Both collectors sit one load drop below VDD, so the supply enters the
@@ -833,37 +960,13 @@ hold and amplifier poles are described in ``doc/design_notes.rst`` section
 behaviour above VDD - 0.1 V at OUT. Above -12 dBm its load is an
 extrapolation of the fit.
 
-The model was fitted again on the revised amplifier at typ and slow_hot
-(bench ``model`` on commit 14c4939, whose amplifier differs from the final
-one only in CB, and bench ``fits`` at typ on commit 5b20814 with the final
-amplifier). No fit needed a change. The table gives the figures of the
-model bench.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - typ
-     - slow_hot
-   * - model error against the transistors, -40 to -15 dBm (dB)
-     - 0.025
-     - 0.024
-   * - responsivity at -30 dBm (V/W)
-     - 11088
-     - 6528
-   * - hold pole (MHz)
-     - 62.1
-     - 53.2
-   * - amplifier pole (MHz)
-     - 27.3
-     - 17.3
-   * - settling to 1% after a step to -30 dBm (ns)
-     - 30.2
-     - 46.0
-
-Bench ``fits`` at typ on commit 5b20814 gave 11088 V/W, a hold pole of
-61.9 MHz and an amplifier pole of 27.5 MHz. The model follows OUT through
-one pole and carries no slew limit. The revised output stage is class AB,
+The model bench of the CI run on commit 230ae3f fitted the model on the
+revised amplifier at typ and slow_hot. Its error against the transistors,
+its responsivity, its hold pole and its settling are given in section 3.2.
+Its amplifier pole is 27.5 MHz at typ and 17.3 MHz at slow_hot, against
+19.7 and 10.5 MHz with the first amplifier (section 4.5). No fit needed a
+change for the revised amplifier. The model follows OUT through one pole
+and carries no slew limit. The revised output stage is class AB,
 and its large step settles within the limit of row ``step_settle``, so the
 one-pole follower was kept.
 
