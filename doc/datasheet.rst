@@ -33,7 +33,8 @@ tail. Its output stage is class AB. A PMOS sources the load, and a
 self-cascoded NMOS sinks it. The sink gate follows the first-stage output
 through a coupling capacitor CB and rests at NBIAS through a resistor RB,
 so a falling step turns the sink hard on and OUT does not slew on a fixed
-current.
+current. CB and RB are the op-amp's own devices, apart from the base-feed
+resistors RB of the core.
 
 Both op-amps take their power-down from the inverter of the bias cell. In
 power-down OUT is left to the gain network at VREF (section 5.2).
