@@ -971,6 +971,6 @@ and carries no slew limit. The revised output stage is class AB,
 and its large step settles within the limit of row ``step_settle``, so the
 one-pole follower was kept.
 
-In power-down the model sets OUT to VDD. The revised circuit leaves OUT at
-VREF in power-down (section 5.2), so the model's output in power-down does
-not stand for the circuit's.
+In power-down the model sets OUT to VREF, where the gain network of the
+revised circuit leads it (section 5.2). The model does not carry the pull
+toward VSS on entering power-down.

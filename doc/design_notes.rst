@@ -304,7 +304,9 @@ labsqd design notes
    The hold pole was not fitted on this commit. The records of make curves
    on commit c5bfcce give 58.5 MHz at typ, 50.9 MHz at slow_hot and 68.2 MHz
    at fast_cold with the same core and pair, so A2's crossover of 31.9 MHz
-   at fast_cold is below half the hold pole. The step bench costs 2.0 to 3.0
+   at fast_cold is below half the hold pole. Both bounds on A2's crossover
+   hold with Ch of 14 um by 14 um, so Ch was left at its drawn size and the
+   core was not redrawn. The step bench costs 2.0 to 3.0
    CPU-min a run on this host for 75 ns of carrier, and the supply bench
    about 0.14 CPU-min.
 

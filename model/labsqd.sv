@@ -10,7 +10,10 @@ module labsqd_model #(
 ) (
     input  real  rf_dbm,
     input  real  vref,
+    // VDD stays a port of the cell; no equation of the model reads it
+    /* verilator lint_off UNUSEDSIGNAL */
     input  real  vdd,
+    /* verilator lint_on UNUSEDSIGNAL */
     input  logic pd,
     output real  out
 );
@@ -179,9 +182,11 @@ module labsqd_model #(
     end
 
     always #(STEP_PS) begin
+        // The gain network leads OUT back to VREF in power-down. The brief
+        // pull toward VSS on entry is not modelled.
         if (pd) begin
             drop = 0.0;
-            out  = vdd;
+            out  = vref;
         end else begin
             drop = hold_step(drop, rectified(rf_dbm));
             out  = out + follow * (amplifier(drop) - out);
