@@ -244,9 +244,8 @@ against 0.636 V in the first core, whose base drive was about 1 dB higher.
 The same bench was run over the same 20 samples at fast_cold, at both VREF
 ends, on commit a33ff2a with the extracted core and pair and the revised
 amplifier with its class-AB output (``make window``, 40 runs in 46 min 26 s
-of wall time with two runs at a time). The slow_cold half of the target was
-stopped at its start for time and has no record on the revised amplifier.
-The table gives the range over the 20 samples.
+of wall time with two runs at a time). The table gives the range over the
+20 samples.
 
 .. list-table::
    :header-rows: 1
@@ -287,6 +286,41 @@ at VREF 0.90 V were run again on commit f70c332. The zero-input levels of
 OUT, the first op-amp output and COLD came out the same to 1 uV, COLD at
 -15 dBm 9 uV lower and OUT at -15 dBm 0.5 mV lower, so the table stands for
 the final amplifier within 1 mV.
+
+The slow_cold half ran on commit 346f19a, whose netlists are those of the
+CI run on commit 230ae3f, with ``signoff sim signoff/labsqd.toml window
+--corner slow_cold --samples 20 --at vref=0.88,0.90 -j 6``, the command of
+``make window`` at six runs at a time. The table gives the range over the
+same 20 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - slow_cold, VREF 0.88 V
+     - slow_cold, VREF 0.90 V
+   * - VDD minus OUT at zero input (mV)
+     - at least 100
+     - 174.7 to 231.7
+     - 155.0 to 211.8
+   * - OUT at -15 dBm (V)
+     - at least 0.1
+     - 0.380 to 0.449
+     - 0.399 to 0.468
+   * - COLD at -15 dBm (V)
+     - at least 0.60
+     - 0.702 to 0.737
+     - 0.702 to 0.737
+   * - VDD minus the first op-amp output (mV)
+     - at least 50
+     - 190.5 to 232.1
+     - 200.4 to 242.0
+
+Every sample keeps every limit at slow_cold too. The zero-input output has
+a sigma of 17.1 mV there, and its closest approach is 155.0 mV below VDD
+with VREF 0.90 V. The first op-amp output comes no closer than 190.5 mV to
+VDD at 1.08 V.
 
 5 Overload at 0 dBm
 ===================

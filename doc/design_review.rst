@@ -372,12 +372,10 @@ not known yet, the row or record that will carry it is named.
      - The window and the crossed corners are run again on the extracted
        core and pair and the revised amplifier. The crossed configuration
        takes the extracted cells of the models configuration.
-     - ``make window`` at fast_cold on commit a33ff2a, COLD at -15 dBm at
-       least 0.655 V over 20 samples, and ``make crossed`` on commit
-       f70c332, 0.642 V at ss, bcs and -20 C (``doc/design_checks.rst``
-       sections 4.2 and 7.2). The
-       slow_cold half of ``make window`` has not run on the revised
-       amplifier.
+     - ``make window`` at fast_cold on commit a33ff2a and at slow_cold on
+       commit 346f19a, COLD at -15 dBm at least 0.655 V over 20 samples,
+       and ``make crossed`` on commit f70c332, 0.642 V at ss, bcs and
+       -20 C (``doc/design_checks.rst`` sections 4.2 and 7.2).
    * - G5
      - medium
      - Power-down drew 5.7 to 16.6 uA. A1's output is pulled to VDD, and

@@ -140,13 +140,13 @@ bench are in `doc/design_notes.rst`.
 
 Three checks were run again on the extracted core and pair with the revised
 amplifier. Drift over 20 samples at slow_cold with VDD at 1.32 V reaches
-0.535 uW at worst. The output window over 20 samples at fast_cold keeps
-every limit, with COLD at -15 dBm at least 0.655 V against the 0.60 V floor
-of the input pair. At the crossed corners every block works and every row
-limit holds but the 70 dB of op-amp gain, which the locked corners miss
-too, and COLD at -15 dBm comes within 42 mV of that floor at ss, bcs and
--20 C. The slow_cold half of `make window` and the other drift corners have not run on
-the revised amplifier.
+0.535 uW at worst. The output window over 20 samples at fast_cold and
+slow_cold keeps every limit, with COLD at -15 dBm at least 0.655 V against
+the 0.60 V floor of the input pair. At the crossed corners every block works
+and every row limit holds but the 70 dB of op-amp gain, which the locked
+corners miss too, and COLD at -15 dBm comes within 42 mV of that floor at
+ss, bcs and -20 C. The other drift corners of `make drift-corners` have not
+run on the revised amplifier.
 
 ## 4 Set-up
 
