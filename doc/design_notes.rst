@@ -182,7 +182,7 @@ labsqd design notes
    on the netlist of commit 18f7d86.
 
 2.9 Gain-resistor fault off its context
-   The lead capacitor of commit 06f0d7a moved the lines of the second
+   The phase-lead capacitor of commit 06f0d7a moved the lines of the second
    op-amp's network, so tests/faults/gain_resistors_swapped.patch no longer
    applied. Its context now carries XC4.
 

@@ -13,7 +13,7 @@ from .benches import REFERENCE_SLOPES, level_slopes, sweep
 LEVEL_LIMIT = 1.0       # %, a level or responsivity against the reference
 SLOPE_LIMIT = 0.02      # dB/dB, a local slope against the reference
 
-# levels that each staircase's figures read; the lead-in steps below them are left out
+# levels that each staircase's figures read; the opening steps below them are left out
 READ_RANGE = {
     "transfer_low":  (-45.0, -28.0),
     "transfer_high": (-28.0, -10.0),

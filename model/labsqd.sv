@@ -182,7 +182,7 @@ module labsqd_model #(
     end
 
     always #(STEP_PS) begin
-        // The gain network leads OUT back to VREF in power-down. The brief
+        // The gain network leads OUT back to VREF in power-down. The short
         // pull toward VSS on entry is not modelled.
         if (pd) begin
             drop = 0.0;
