@@ -996,7 +996,13 @@ labsqd design notes
    and drift hold 152 of the 220 CPU-min. Levers were taken in sections
    6.4 and 6.7 to 6.14, and whole runs are recorded in sections 6.5, 6.6
    and here. ``ci_cpu_budget`` stays on the pending list with this figure.
-   The
+
+   A second clean-clone run of commit f722b76, which changes only comments,
+   the documents and the model's output in power-down, gave the same figure
+   for every row of both configurations, in 38 min 37 s and 201.3 CPU-min
+   (11993 s user, 83 s system). Bench ``startup`` at typ on the clone of
+   commit fcb9fbb took 15.5 and 14.3 CPU-s just after it, on the idle
+   machine, so this run too is about 200 CPU-min on the slower host. The
    levers left are a lower staircase of shorter steps, which needs a
    reading that holds beside the carrier ripple (section 6.13), and fewer
    drift windows, since each of the 25 runs holds two 34 ns windows.

@@ -99,7 +99,11 @@ signoff/labsqd.toml startup --corner typ` on a clone of commit fcb9fbb,
 took 16.5 CPU-s on the same idle machine, against 15 CPU-s on the slower
 host of earlier runs. Scaled by that ratio, the run takes about 200 CPU-min
 on the slower host, against a budget of 150 and the 325.8 CPU-min of commit
-fcb9fbb. The miss stands on the pending list as `ci_cpu_budget`, with each
+fcb9fbb. A second clean-clone run of commit f722b76, which changes only
+comments, the documents and the model's output in power-down, gave the same
+figure for every row in 38 min 37 s and 201.3 CPU-min, with reference runs
+of 15.5 and 14.3 CPU-s just after it, again about 200 CPU-min on the slower
+host. The miss stands on the pending list as `ci_cpu_budget`, with each
 bench's time in `doc/design_notes.rst` section 6.16.
 
 ### 3.2 Main job
