@@ -3,7 +3,6 @@
 * Sources and load around the whole detector
 * -----------------------------------------------------------------------------
 
-.include netlist/opamp.spice
 .include netlist/inamp.spice
 .include netlist/labsqd.spice
 .include benches/rf_port.spice

@@ -181,24 +181,24 @@ let p_rt = p_rt + onoise_n.xdut.xcore.xrtd.nr1^2
 let p_rt = p_rt + onoise_n.xdut.xcore.xrtr.nr1^2
 * op-amp PMOS loads
 let p_amp_load = 0
-let p_amp_load = p_amp_load + onoise_n.xdut.xamp.xa1.xmload1.nsg13_lv_pmos^2
-let p_amp_load = p_amp_load + onoise_n.xdut.xamp.xa1.xmload2.nsg13_lv_pmos^2
-let p_amp_load = p_amp_load + onoise_n.xdut.xamp.xa2.xmload1.nsg13_lv_pmos^2
-let p_amp_load = p_amp_load + onoise_n.xdut.xamp.xa2.xmload2.nsg13_lv_pmos^2
+let p_amp_load = p_amp_load + onoise_n.xdut.xamp.xs1.xmload1.nsg13_lv_pmos^2
+let p_amp_load = p_amp_load + onoise_n.xdut.xamp.xs1.xmload2.nsg13_lv_pmos^2
+let p_amp_load = p_amp_load + onoise_n.xdut.xamp.xs2.xmload1.nsg13_lv_pmos^2
+let p_amp_load = p_amp_load + onoise_n.xdut.xamp.xs2.xmload2.nsg13_lv_pmos^2
 * op-amp input pairs
 let p_amp_pair = 0
-let p_amp_pair = p_amp_pair + onoise_n.xdut.xamp.xa1.xpair.xm1.nsg13_lv_nmos^2
-let p_amp_pair = p_amp_pair + onoise_n.xdut.xamp.xa1.xpair.xm2.nsg13_lv_nmos^2
-let p_amp_pair = p_amp_pair + onoise_n.xdut.xamp.xa2.xpair.xm1.nsg13_lv_nmos^2
-let p_amp_pair = p_amp_pair + onoise_n.xdut.xamp.xa2.xpair.xm2.nsg13_lv_nmos^2
+let p_amp_pair = p_amp_pair + onoise_n.xdut.xamp.xp1.xm1.nsg13_lv_nmos^2
+let p_amp_pair = p_amp_pair + onoise_n.xdut.xamp.xp1.xm2.nsg13_lv_nmos^2
+let p_amp_pair = p_amp_pair + onoise_n.xdut.xamp.xp2.xm1.nsg13_lv_nmos^2
+let p_amp_pair = p_amp_pair + onoise_n.xdut.xamp.xp2.xm2.nsg13_lv_nmos^2
 * gain resistors
 let p_gain = 0
-let p_gain = p_gain + onoise_n.xdut.xamp.xr1a.nr1^2
-let p_gain = p_gain + onoise_n.xdut.xamp.xr1b.nr1^2
-let p_gain = p_gain + onoise_n.xdut.xamp.xr2.nr1^2
-let p_gain = p_gain + onoise_n.xdut.xamp.xr3.nr1^2
-let p_gain = p_gain + onoise_n.xdut.xamp.xr4a.nr1^2
-let p_gain = p_gain + onoise_n.xdut.xamp.xr4b.nr1^2
+let p_gain = p_gain + onoise_n.xdut.xamp.xgain.xr1a.nr1^2
+let p_gain = p_gain + onoise_n.xdut.xamp.xgain.xr1b.nr1^2
+let p_gain = p_gain + onoise_n.xdut.xamp.xgain.xr2.nr1^2
+let p_gain = p_gain + onoise_n.xdut.xamp.xgain.xr3.nr1^2
+let p_gain = p_gain + onoise_n.xdut.xamp.xgain.xr4a.nr1^2
+let p_gain = p_gain + onoise_n.xdut.xamp.xgain.xr4b.nr1^2
 
 * ---------------------------------------------------------------- table
 let onoise_nv    = onoise_spectrum * 1e9

@@ -3,32 +3,26 @@
 * stability.sp
 * Loop gain of both inamp op-amps in place
 * -----------------------------------------------------------------------------
-.include netlist/opamp.spice
-.include netlist/inamp_gain.param
 
 * -----------------------------------------------------------------------------
 * Inamp rebuilt with both op-amp outputs brought out
 * -----------------------------------------------------------------------------
 * Each output is split into the op-amp side (A) and the network side (B), so
-* the bench can break either loop. The 2 pF sampling load sits on side B.
+* the bench can break either loop. The gain leaf and the 2 pF sampling load
+* sit on side B.
 .subckt loops COLD COLR VREF VDD VSS O1A O1B O2A O2B
 
 * Each copy has its own bias cell, so the injected signal cannot reach
 * the other copies through a shared NBIAS. IREF drives no mirror here and is
 * tied to VDD.
-XBIAS VSS  PDB  VDD  NBIAS VDD VSS bias
+XBIAS   VSS   PDB   VDD   NBIAS VDD   VSS                    bias
 
-XA1   COLR FB1  O1A  NBIAS PDB VDD VSS opamp miller={miller_a1} tail_units={tail_a1} sink_units={sink_a1}
-XR1A  VREF R1M  VSS  rppd w={gain_unit_w} l={gain_unit_l}
-XR1B  R1M  FB1  VSS  rppd w={gain_unit_w} l={gain_unit_l}
-XR2   FB1  O1B  VSS  rppd w={gain_unit_w} l={gain_unit_l}
-XC2   FB1  O1B       cap_cmim w={lead_a1} l={lead_a1}
-XA2   COLD FB2  O2A  NBIAS PDB VDD VSS opamp miller={miller_a2} tail_units={tail_a2} sink_units={sink_a2}
-XR3   O1B  FB2  VSS  rppd w={gain_unit_w} l={gain_unit_l}
-XR4A  FB2  R4M  VSS  rppd w={gain_unit_w} l={gain_unit_l}
-XR4B  R4M  O2B  VSS  rppd w={gain_unit_w} l={gain_unit_l}
-XC4   FB2  O2B       cap_cmim w={lead_a2} l={lead_a2}
-CLOAD O2B  VSS  2p
+XP1     COLR  FB1   D11   D12   T1    VSS                    pair
+XS1     D11   D12   T1    O1A   NBIAS PDB   VDD   VSS        stage_a1
+XP2     COLD  FB2   D21   D22   T2    VSS                    pair
+XS2     D21   D22   T2    O2A   NBIAS PDB   VDD   VSS        stage_a2
+XGAIN   VREF  FB1   O1B   FB2   O2B   VSS                    gain
+CLOAD   O2B   VSS   2p
 .ends loops
 
 * -----------------------------------------------------------------------------
