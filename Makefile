@@ -15,6 +15,7 @@ STAMP    := $(VENV)/installed
 JOBS     ?= $(shell nproc)
 SAMPLES  ?= 20
 SIM      := signoff sim $(CONFIG) -j $(JOBS)
+LEAVES   ?= core pair
 
 # Runs are named by their commit alone, so tags are left out of the name
 RUN_NAME  = $$(git describe --always --dirty --abbrev=7 --exclude='*' 2>/dev/null || echo "an unknown commit")
@@ -90,21 +91,21 @@ signoff: kit $(STAMP) extraction
 # Magic writes no EXTBlock over rppd, so extblock.py adds it to each GDS
 layout: kit
 	mkdir -p build/layout
-	for cell in core pair; do \
+	for cell in $(LEAVES); do \
 	    rm -f build/layout/$$cell.gds; \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 < /dev/null; \
 	    test -s build/layout/$$cell.gds || { echo "layout: no GDS for $$cell, see build/layout/$$cell.log" >&2; exit 1; }; \
 	done
-	$${PYTHON_EXE:-python3} layout/extblock.py build/layout/core.gds build/layout/pair.gds
+	$${PYTHON_EXE:-python3} layout/extblock.py $(foreach cell,$(LEAVES),build/layout/$(cell).gds)
 
 # Extraction for the models configuration, with its MOS fingers merged
 extraction: layout
-	signoff extract signoff/labsqd_layout.toml core pair
-	for cell in core pair; do python3 layout/merge.py build/extracted/$$cell.spice build/layout/$$cell.merged.spice; done
+	signoff extract signoff/labsqd_layout.toml $(LEAVES)
+	for cell in $(LEAVES); do python3 layout/merge.py build/extracted/$$cell.spice build/layout/$$cell.merged.spice; done
 
 # Pictures of the drawn cells, each naming its commit
 doc-layout: layout
-	run="$(RUN_NAME)"; for cell in core pair; do \
+	run="$(RUN_NAME)"; for cell in $(LEAVES); do \
 	    $${PYTHON_EXE:-python3} layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png "make doc-layout on commit $$run"; \
 	done
 
