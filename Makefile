@@ -39,7 +39,7 @@ TIMED = timed() { \
 
 .DEFAULT_GOAL := all
 
-.PHONY: all kit transfer doc-transfer doc-layout test pytest signoff layout extraction curves datasheet window drift-corners drift-high-supply supply-spread crossed port a1-rail chain overload noise-table load-trade clean
+.PHONY: all kit transfer doc-transfer doc-layout test pytest signoff layout extraction curves datasheet window drift-corners drift-split drift-high-supply supply-spread crossed port a1-rail chain overload noise-table load-trade clean
 
 # ---------------------------------------------------------------- kit
 # Every target that reads the kit checks it first, before any build output
@@ -145,6 +145,11 @@ drift-corners: drift-high-supply
 	@for corner in slow_hot slow_cold fast_cold fast_hot; do \
 	    $(TIMED) build/drift/$$corner.log $(SIM) drift --corner $$corner --samples $(SAMPLES) --out build/drift/$$corner; \
 	done
+
+# Zero-input drift parted into the core's and the op-amps' shares
+drift-split: kit $(STAMP) extraction
+	mkdir -p build/drift_split
+	@$(TIMED) build/drift_split/split.log $(SIM) drift_split --out build/drift_split/runs
 
 drift-high-supply: kit $(STAMP) extraction
 	mkdir -p build/drift

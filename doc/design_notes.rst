@@ -378,6 +378,89 @@ labsqd design notes
    area-scaled mismatch. On a 40 ns carrier window of the whole detector this
    cut the CPU time from 122 s to 106 s with the same output.
 
+4.3 Operating point in power-down at slow_cold
+   Benches ``function`` and ``startup`` start their release runs from the
+   operating point with power-down asserted and the supply up. At slow_cold
+   (ss, wcs, -20 C) that operating point fails by dynamic and true gmin
+   stepping and by source stepping, and ngspice's transient fallback finds
+   it. At the other four corners it converges by dynamic gmin stepping, and
+   so does the zero-input operating point with power-down released, against
+   which row ``release_error`` is judged, at all five corners (``signoff sim
+   signoff/labsqd.toml function`` and ``startup`` at each corner on commit
+   877fc69, ngspice's log of each run). In power-down the mirror node IREF
+   of the core is held only by the leakage of the IREF mirror PMOS, which is
+   off, into the diode-connected mirror HBTs. It settles at 0.267 V, where
+   both currents are below a femtoampere at -20 C, and the tails of both
+   op-amps float near 0.94 V between an off tail and a pair whose gates sit
+   at VDD. Newton's method started from the fallback's own solution at every
+   node (a complete ``.nodeset``) still fails, and more gmin or source steps
+   or iterations do not help, so the failure is the conditioning of these
+   nodes and not a wrong state. The power-down state has one solution,
+   because the bias is held off by its switches, so the fallback cannot
+   leave a self-biased loop in its zero-current state here. The decks keep
+   this start, and the node and its reason are given here.
+
+4.4 Op-amps' share of the zero-input drift
+   Bench ``drift_split`` (``make drift-split``) takes the zero-input
+   operating point at -20, 27 and 85 C and parts OUT - VREF into the core's
+   share, 3 (COLD - COLR), and the op-amps' share, 3 (E1 - E2), where E1 and
+   E2 are the voltages that A1 and A2 hold between their inputs. The table
+   gives the spreads over temperature at OUT on commit 0515b19, with the
+   extracted core and pair and the schematic bias and amplifier. The
+   corners slow_hot and slow_cold differ only in temperature, which the
+   bench sets itself, so they give one figure.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - spread of OUT (mV)
+        - core's share (mV)
+        - op-amps' share (mV)
+        - E1 spread (uV)
+        - E2 spread (uV)
+      * - typ
+        - 2.423
+        - 0.0001
+        - 2.423
+        - 607
+        - 201
+      * - slow_hot and slow_cold
+        - 2.332
+        - 0.0000
+        - 2.331
+        - 629
+        - 148
+      * - fast_cold
+        - 2.106
+        - 0.0003
+        - 2.104
+        - 542
+        - 159
+      * - fast_hot
+        - 2.696
+        - 0.0004
+        - 2.695
+        - 660
+        - 238
+
+   On the nominal design the whole drift is the op-amps' systematic input
+   error. At typ A1 holds 1.46, 1.71 and 2.06 mV between its inputs at -20,
+   27 and 85 C, and A2 -0.19, -0.27 and -0.39 mV, so the two add at OUT. The
+   cause is the first stage's gain of about 25 dB. A1's output sits near
+   1.2 V at typ, and its output PMOS needs a gate 30 to 36 mV below the
+   load mirror's diode to carry its current there, so about 1.5 mV appears
+   across the pair, and that difference grows with temperature. A2's output
+   sits near VREF, and its gate difference is 4 to 7 mV of the other sign.
+   Referred to the input, these spreads are the drift bench's 0.260 to
+   0.358 uW over the corners (CI run on commit 230ae3f), against the row's
+   1 uW. The first amplifier gave 0.034 to 0.190 uW, and its drift was not
+   split. Matching the output
+   PMOS's current density to the load mirror's at A1's operating point
+   would remove most of it. That change was not made, because it moves
+   A1's gain and phase margin, which rows ``opamp_gain`` and
+   ``phase_margin`` bound.
+
 5 Benches
 =========
 
