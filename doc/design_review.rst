@@ -493,3 +493,100 @@ revised design must carry. The table gives them in the same form.
      - Own row ``supply_zero`` on the nominal design. The spread of bench
        ``supply`` over 20 samples at typ (``make supply-spread``), recorded
        in ``doc/design_notes.rst`` section 2.10.
+
+6 Review of the revised amplifier
+=================================
+
+The design of commit 5c831e1, with class-AB op-amps, a gain network of
+30 kOhm units with lead capacitors, power-down at VREF, an 8-point carrier
+and one shared -30 dBm window, was read again at a design review. The
+netlists of the op-amp, the instrumentation amplifier and the bias, the
+large step at slow_cold, VDD to OUT against frequency at typ and slow_hot,
+and the records were read, and a clean-clone CI run was made. Every binding
+row held, the step settled with no ringing and power-down drew at most
+0.62 uA. The table gives the findings in the same form as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - H1
+     - medium
+     - Supply ripple above a few MHz. VDD reaches OUT at +2.8 dB at 10 MHz
+       at typ and +3.7 dB at slow_hot, crossing 0 dB near 5 MHz. The
+       collectors carry VDD one to one as a common mode, which the two
+       op-amps cancel only within A1's closed-loop bandwidth. Moved alone at
+       slow_hot, the core's supply reaches OUT at -11.8 dB at 1 MHz and
+       +5.0 dB at 10 MHz, and the bias and amplifier's supply at -24.3 and
+       -10.0 dB. 1 mV of ripple at 10 MHz moves OUT about 1.5 mV, a quarter
+       of the -30 dBm change at slow_hot.
+     - The datasheet gives, at each corner, the supply ripple against
+       frequency that keeps the -30 dBm reading within 0.1 dB, and the
+       split between the core's supply and the amplifier's as a record. A
+       design that cancels the common mode above A1's bandwidth is a goal
+       and not a row.
+     - Bench ``supply`` at every corner (``vdd_out_1k_db``,
+       ``vdd_out_1m_db``, ``vdd_out_10m_db``). The datasheet's ripple curve
+       and the split are not written yet and stand under
+       ``datasheet_completion`` in ``signoff/pending``.
+   * - H2
+     - low
+     - Drift rose with the revised amplifier, from 0.034 to 0.190 uW on the
+       nominal design of commit c5bfcce to 0.260 to 0.358 uW, and to
+       0.535 uW at worst of 20 samples at slow_cold and 1.32 V. No run
+       parted the op-amps' offset drift from the core's.
+     - Bench ``drift_split`` parts the zero-input output at -20, 27 and
+       85 C into the core's share and the op-amps'. On the nominal design
+       the op-amps give the whole spread. A1's first stage of about 25 dB
+       holds 1.5 to 2.1 mV between its inputs, because its output PMOS
+       needs a gate 30 to 36 mV below the load mirror's diode with A1's
+       output near 1.2 V, and that error grows with temperature.
+     - ``make drift-split`` at every corner, recorded in
+       ``doc/design_notes.rst`` section 4.4.
+   * - H3
+     - low
+     - Benches ``function`` and ``startup`` reached an operating point only
+       by ngspice's transient fallback. A self-biased cell started from an
+       unconverged state can rest in its zero-current state, and the
+       release error is judged against that operating point.
+     - The fallback occurs only at slow_cold, in the power-down operating
+       point that starts each release run. There the mirror node IREF and
+       the op-amp tails are held by sub-femtoampere leakage, and Newton's
+       method fails even from the fallback's own solution. The power-down
+       state has one solution, because the bias is held off by its
+       switches. The zero-input operating point with power-down released,
+       against which the release error is judged, converges by gmin
+       stepping at every corner.
+     - ngspice's logs of both benches at all five corners, recorded in
+       ``doc/design_notes.rst`` section 4.3.
+   * - H4
+     - high
+     - CI cost. The clean-clone run of commit 5c831e1 took 100.0 CPU-min
+       and 18.5 min on eight cores of a host whose reference run takes 6.7
+       to 7.2 CPU-s, about 214 CPU-min on the slower host of 15 CPU-s. A
+       two-core run there needs about 107 min of simulation and 8 min of
+       serial work, at the 120 min limit, before any further block is drawn.
+     - The budget of 170 CPU-min stands for the drawn 61.5 GHz product, and
+       no landing exceeds 214 CPU-min on the slower host. The levers left
+       land and are measured before the extracted leaves enter the models
+       configuration.
+     - The CPU time of the whole run with the host reference, in the README
+       and ``doc/design_notes.rst`` section 6. ``ci_cpu_budget`` stays in
+       ``signoff/pending`` until the budget holds.
+   * - H5
+     - medium
+     - Own rows ``opamp_gain`` (at least 70 dB) and ``supply_zero`` (at most
+       0.25 uW) were missed: 43.3 dB at fast_hot and 55.8 to 59.2 dB
+       elsewhere, and 0.455 uW at slow_hot and 0.341 uW at fast_hot. A1's
+       output sits 0.12 V below VDD at fast_hot, where its output PMOS
+       leaves saturation, and the input pair has 0.2 V of drain margin.
+     - Both rows keep their bars and stay printed as unmet. Their
+       ``out_of_reach`` lists name the recorded attempts, four for the gain
+       and three for the supply shift.
+     - Rows ``opamp_gain`` and ``supply_zero`` in every CI run, and
+       ``doc/design_notes.rst`` sections 2.6 and 2.7.
