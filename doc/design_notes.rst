@@ -319,8 +319,19 @@ labsqd design notes
    The CI run on commit c5bfcce, with the first amplifier, gave 0.034 to
    0.190 uW and 0.216 uW. Row ``drift`` keeps a margin of more than two to
    its 1 uW, and the drift at slow_cold and 1.32 V rose in the same way
-   (``doc/design_checks.rst`` section 3.2). The share of the op-amps' own
-   offset drift in this rise was not separated by a run.
+   (``doc/design_checks.rst`` section 3.2). Bench ``drift_split`` later
+   gave the op-amps' share (section 4.4).
+
+2.12 Op-amps split into leaves
+   Each op-amp is the drawn ``pair`` and a stage leaf, ``stage_a1`` or
+   ``stage_a2``, and the gain network is the leaf ``gain``. The parent
+   ``opamp`` with its size parameters and the shared parameter file are
+   gone, and each stage carries its own sizes. The devices did not change.
+   Benches ``stability``, ``startup``, ``supply``, ``function``, ``noise``
+   and ``step`` at typ gave the same figures on commit 5c831e1 and on the
+   split of commit 2e4fa30, to the printed digits for every row figure.
+   The one printed difference was ``release_error_uv``, 0.814 against
+   0.812, which is the settling of a 3 us run and not a device change.
 
 3 Bias
 ======
