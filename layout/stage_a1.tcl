@@ -1,0 +1,2 @@
+set cell stage_a1
+source layout/stage.tcl

@@ -1,0 +1,2 @@
+set cell stage_a2
+source layout/stage.tcl
