@@ -15,7 +15,8 @@ STAMP    := $(VENV)/installed
 JOBS     ?= $(shell nproc)
 SAMPLES  ?= 20
 SIM      := signoff sim $(CONFIG) -j $(JOBS)
-LEAVES   ?= core pair
+LEAVES   ?= core pair \
+            stage_a1 stage_a2
 
 # Runs are named by their commit alone, so tags are left out of the name
 RUN_NAME  = $$(git describe --always --dirty --abbrev=7 --exclude='*' 2>/dev/null || echo "an unknown commit")
