@@ -1218,6 +1218,136 @@ labsqd design notes
    ``extracted`` key, which signoff requires to match the schematic. The function
    bench at typ then took 51.3 CPU-s against 45.6 on the schematic.
 
+8.5 Drawn op-amp stages
+   One script, ``layout/stage.tcl``, draws ``stage_a1`` and ``stage_a2`` with
+   every size read from the cell's own schematic. Each transistor is drawn
+   in rows of generator fingers, whose strips and gate pads come out on
+   Metal3 buses that run east to one Metal4 trunk a net. The rows are, from the
+   north, the two load-mirror rows, the two rows of the output PMOS with the
+   power-down PMOS beside the first, the sink, its lower device, the tail
+   and its lower device. The passives stand east of the trunks. RB is drawn
+   as two series halves of 50 um, RZ lies between CB and CC, CB is south
+   beside the sink gate's end of RB and CC north, and each plate meets its
+   own net's trunk. The ports are labelled on their trunks on Metal4, in
+   the schematic's order, as the table gives.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - port
+        - devices on it
+      * - D1
+        - XMLOAD1 drain, XMOUT gate, XMOFF drain, CB top plate, RZ
+      * - D2
+        - XMLOAD2 drain, both load gates
+      * - TAIL
+        - XMTAIL drain
+      * - OUT
+        - XMOUT and XMSINK drains, CC bottom plate
+      * - NBIAS
+        - tail gates, RB
+      * - PDB
+        - XMOFF gate
+      * - VDD
+        - PMOS sources and guard rings
+      * - VSS
+        - NMOS sources, guard rings of the NMOS and the resistors
+
+   The load mirror is drawn common-centroid. Each pair of fingers that share
+   a drain belongs to one side, the pairs run A B B A on the first row and
+   B A A B on the second, and a dummy with its gate at VDD closes each end
+   of both rows. Both stages measure 98.3 um by 65.1 um, 6394.7 um2, because
+   the load rows and the caps set the outline and the larger tail and sink
+   of A2 fit within it.
+
+   The table gives the extracted capacitance and the figures of the own
+   rows, from ``signoff run signoff/labsqd_layout.toml`` on commit 4aeb6d8.
+   The wiring capacitance on a net sums every extracted capacitor that
+   touches it. The crossover is that of bench ``stage_loop``, where an ideal
+   weak-inversion pair splits the stage's own tail current and drives it
+   into 2 pF. It falls by 2.7 to 3.4% against the schematic stage at every
+   corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - stage_a1
+        - stage_a2
+      * - wiring capacitance, all nets (fF)
+        - 467.5
+        - 499.1
+      * - on D1 / OUT / SG (fF)
+        - 133.3 / 86.1 / 81.8
+        - 133.4 / 88.7 / 89.5
+      * - crossover at typ, schematic / extracted (MHz)
+        - 60.8 / 58.9
+        - 105.8 / 102.6
+      * - crossover over the five corners, extracted (MHz)
+        - 54.8 to 62.2
+        - 95.5 to 109.5
+      * - row bounds (MHz)
+        - 49 to 77
+        - 86 to 133
+
+   The next table gives the rows of the models configuration with both
+   stages drawn, from ``signoff sim signoff/labsqd.toml stability step
+   startup supply --corner typ,slow_hot``. The schematic stages ran on
+   commit 4aeb6d8 and the extracted ones on commit 6c3ecdc, with the
+   extracted core and pair in both. Rows opamp_gain and supply_zero stay
+   unmet as in sections 2.6 and 2.7, and the drawing moves neither.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure, typ / slow_hot
+        - schematic stages
+        - extracted stages
+      * - phase margin, lesser loop (deg)
+        - 68.87 / 75.25
+        - 68.22 / 75.27
+      * - A2 loop crossover (MHz)
+        - 25.27 / 17.52
+        - 26.36 / 18.19
+      * - open-loop gain, lesser op-amp (dB)
+        - 57.79 / 55.79
+        - 57.80 / 55.79
+      * - step settling to 1% (ns)
+        - 32.25 / 45.75
+        - 32.00 / 44.75
+      * - step overshoot (%)
+        - 0.0046 / 0.0334
+        - 0.0044 / 0.0300
+      * - start-up, slower sequence (us)
+        - 1.608 / 1.496
+        - 1.611 / 1.506
+      * - supply current in power-down (uA)
+        - 0.016 / 0.059
+        - 0.016 / 0.059
+      * - zero shift at the input (uW)
+        - 0.2225 / 0.4545
+        - 0.2225 / 0.4545
+      * - VDD to OUT at 10 MHz (dB)
+        - 2.84 / 3.71
+        - 2.65 / 3.57
+
+   Bench ``function`` at typ, run by ``signoff sim`` with one core inside
+   ``/usr/bin/time`` on this machine while it was shared, took 46.0 and
+   48.1 CPU-s with the schematic stages and 56.1 and 54.6 CPU-s with the
+   extracted ones, about 18% more. Each extracted stage adds 62 wiring
+   capacitors and RB's second half, and ``layout/merge.py`` joins its
+   fingers back into the schematic's instances with no change.
+
+   The first drawing failed DRC. The gate pads of the 0.7 um output PMOS
+   are 0.48 um by 0.29 um, 0.139 um2 against the 0.144 um2 of M2.d, and
+   those of the power-down PMOS and the lone Metal2 of each body cut were
+   smaller still. The body cut left a 0.145 um Metal1 notch against the
+   ring's south side (M1.b), and the 1 um strips of the power-down PMOS
+   held two buses too close (M2.b, M3.b). Every gate pad is now lengthened
+   outwards by 0.36 um, each body cut is joined to the ring on Metal1 and
+   carries a Metal2 tab, and the power-down PMOS has its source tied to its
+   own ring on Metal2, which leaves one bus on its strips.
+
 9 Model
 =======
 
