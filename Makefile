@@ -16,6 +16,7 @@ JOBS     ?= $(shell nproc)
 SAMPLES  ?= 20
 SIM      := signoff sim $(CONFIG) -j $(JOBS)
 LEAVES   ?= core pair
+LEAVES   += bias gain
 
 # Runs are named by their commit alone, so tags are left out of the name
 RUN_NAME  = $$(git describe --always --dirty --abbrev=7 --exclude='*' 2>/dev/null || echo "an unknown commit")

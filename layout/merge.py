@@ -70,8 +70,8 @@ def main(arguments):
         return 2
     with open(arguments[0]) as handle:
         lines = handle.read().splitlines()
-    if not any(MOS.match(line) for line in lines) or not any(line.lower().startswith(".ends") for line in lines):
-        print(f"merge.py: {arguments[0]} holds no MOS device or no complete subcircuit", file=sys.stderr)
+    if not any(line[:1].upper() == "X" for line in lines) or not any(line.lower().startswith(".ends") for line in lines):
+        print(f"merge.py: {arguments[0]} holds no device or no complete subcircuit", file=sys.stderr)
         return 1
     with open(arguments[1], "w") as handle:
         handle.write("\n".join(merge(lines)) + "\n")
