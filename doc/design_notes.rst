@@ -357,6 +357,37 @@ labsqd design notes
    (``signoff sim signoff/labsqd.toml startup`` on a patched copy). The design
    was not changed for this.
 
+3.6 Drawn bias
+   The bias is drawn by ``layout/bias.tcl`` from the kit's generators, with
+   every size and net read from ``netlist/bias.spice``. The 28 PMOS mirror
+   units of 20 um by 4 um in four fingers share abutting guard rings in a
+   grid of four rows by seven columns. XMP1 and XMP2 sit on the centre
+   cross, XMPN on its diagonals and XMPI around them, so that all four
+   devices share one centroid. The 18 NMOS units of the K devices form two
+   rows of nine, with the two XMN1 units in the centre column. The
+   cascode, start-up, power-down and inverter devices stand in one PMOS and
+   one NMOS row below the arrays, each with Metal4 channels for its nets. The
+   rsil resistor lies east of the arrays. Every net runs west to its own
+   Metal5 trunk, where the ports are labelled.
+
+   The rsil resistor is drawn as 20 straight legs of 0.5 um by 45.6 um
+   joined in series on Metal2, because the generator's snake form stops
+   with "Empty stack" and leaves a layout from which Magic extracts no rsil.
+   Each leg carries two contact heads, where the schematic's device with 19
+   bends carries two in all. An ngspice operating point at res_typ reads
+   12637 Ohm for the 20 legs against 12482 Ohm for the bent device, +1.2%.
+   The extracted bias therefore gives 0.9 to 1.8% less IREF than the
+   schematic (section 8.5). The loss is inside the budget of row
+   ``bias_iref`` and the design was not changed for it.
+
+   The 20 legs, the coupling capacitance of 1.34 pF and the abutting rings
+   raise the CPU time of a whole-detector run. The function bench at typ took
+   94.3 CPU-s with the bias and gain extracted against 50.5 CPU-s with their
+   schematics, 67.1 CPU-s with the bias alone extracted and 54.0 CPU-s with
+   the gain network alone extracted (``signoff sim signoff/labsqd.toml
+   function --corner typ -j 1``, two runs side by side on a shared host,
+   netlists and layouts of commit 3948cb1).
+
 4 Integration
 =============
 
@@ -1217,6 +1248,144 @@ labsqd design notes
    one net. The models configuration simulates that netlist through its
    ``extracted`` key, which signoff requires to match the schematic. The function
    bench at typ then took 51.3 CPU-s against 45.6 on the schematic.
+
+8.5 Drawn bias and gain network
+   The bias and the gain network are leaves of their own, drawn by
+   ``layout/bias.tcl`` and ``layout/gain.tcl`` from sizes and nets read from
+   their schematics. The bias is described in section 3.6. The gain network
+   is one generator row of eight rppd units of 1 um by 114 um in a common
+   guard ring, in the order D R1A R4A R2 R3 R4B R1B D. R1 and R4 share the
+   row's centre, and R2 and R3 stand one pitch to either side of it. Both
+   dummies have their ends on the guard ring and are dropped by LVS. Each
+   net at the unit ends has its own Metal3 track outside the ring, so the
+   series middles R1M and R4M stay within the row. C4 and C2 stand east of
+   the row's south end, where FB1, FB2 and OUT arrive, and VO1 comes down on
+   Metal4 from the north tracks. ``layout/extblock.py`` joins the EXTBlock
+   of neighbouring units, whose 0.08 um gaps failed rule EXTB.b.
+
+   The table gives the size and the extracted wiring capacitance of each
+   cell (``signoff run signoff/labsqd_layout.toml`` on commit 0bf9a2e).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - cell
+        - size (um)
+        - area (um2)
+        - wiring (fF)
+        - largest nets (fF)
+      * - bias
+        - 164.6 by 82.8
+        - 13620
+        - 1344
+        - VP 696, VDD 607, VSS 299, VN 241, IREF 138
+      * - gain
+        - 34.5 by 122.3
+        - 4226
+        - 180
+        - VO1 13.5, FB1 9.2, FB2 6.3
+
+   Row ``bias_iref`` reads IREF of the extracted bias alone into 0.85 V after
+   a supply ramp. Row ``gain_match`` reads R2/R1 times R4/R3 less one over 20
+   mismatch samples at typ. The bench ``gain_alone`` also reads both lead
+   zeros from the admittance at 1 MHz. The table gives the extracted figures
+   beside the schematic's (``signoff sim signoff/labsqd_layout.toml
+   bias_alone gain_alone``, with and without ``--schematic``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - typ
+        - slow_hot
+        - slow_cold
+        - fast_cold
+        - fast_hot
+      * - IREF, extracted (uA)
+        - 49.06
+        - 42.02
+        - 41.67
+        - 56.86
+        - 58.35
+      * - IREF, schematic (uA)
+        - 49.70
+        - 42.42
+        - 42.07
+        - 57.89
+        - 59.39
+
+   The match error is -1.03% to +0.81% at three sigma about its mean, against
+   1.8%. Without mismatch the extracted network reads R2/R1 = 0.5000 and
+   R4/R3 = 2.0000. Magic extracts no wiring resistance, so the ratios move
+   only by the units' own mismatch. The lead zeros read 13.97 MHz for R2 and
+   C2 and 28.96 MHz for R4 and C4, against 14.03 and 29.07 MHz on the
+   schematic. The planted fault ``gain_units_swapped`` swaps the north ends
+   of XR1B and XR4B in the drawing, and LVS of gain catches it.
+
+   With both cells extracted the models configuration reads the figures
+   below at typ, beside those with both on their schematics (``signoff sim
+   signoff/labsqd.toml startup supply stability function --corner typ``,
+   netlists and layouts of commit 3948cb1). Core and pair were extracted in
+   both.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - schematic
+        - extracted
+      * - responsivity at -30 dBm (V/W)
+        - 11024
+        - 10930
+      * - supply power at zero input (mW)
+        - 0.634
+        - 0.626
+      * - start-up after the supply ramp (us)
+        - 0.46
+        - 0.82
+      * - start-up after power-down release (us)
+        - 1.61
+        - 1.83
+      * - supply current in power-down (uA)
+        - 0.0163
+        - 0.0160
+      * - release error (uV)
+        - 0.81
+        - 1.93
+      * - zero shift over the supply (uW)
+        - 0.2225
+        - 0.2255
+      * - phase margin, lesser (deg)
+        - 68.87
+        - 68.84
+      * - open-loop gain, lesser (dB)
+        - 57.79
+        - 57.87
+
+   Start-up is slower because VP now carries 0.70 pF of gate bus and wiring,
+   and it stays within the 5 us of row startup. The gain row stays unmet as
+   before (section 2.6). The four benches took 116.9 CPU-s against 60.6 CPU-s
+   on the schematics, mostly in the function bench (section 3.6).
+
+   The two planted faults of the models configuration patched only the
+   schematics. Once bias and gain are simulated from their extraction,
+   signoff refused the extraction as not matching the patched schematic and
+   the rows gave no value, which is no catch. Each fault now patches the
+   drawing too and rebuilds the extraction (``build = "make extraction"``).
+   ``layout/bias.tcl`` takes its nets from the schematic, so the start-up
+   patch reaches the drawing unchanged. The gain patch also reorders the
+   drawn row for R3 of two units and R4 of one.
+
+   On a patched copy of commit 3948cb1, ``make extraction`` took 12.4 CPU-s
+   and passed the match of every leaf. With the start-up fault the startup
+   bench at typ read 12 us, never settled, against 5 us. With the gain fault
+   the fits bench at slow_hot fitted a gain of 1.499 and
+   read 3244 V/W against 4000 in 206.6 CPU-s. Before the build step was
+   added, ``signoff run signoff/labsqd.toml --only faults`` refused both
+   faulted runs within 8 s. Its clean reference run was then given no item
+   and began to run every row of the configuration, and it was stopped after
+   8.5 min, so the faults check of the models configuration was not run to
+   its end.
 
 9 Model
 =======
