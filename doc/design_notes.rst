@@ -380,13 +380,14 @@ labsqd design notes
    schematic (section 8.5). The loss is inside the budget of row
    ``bias_iref`` and the design was not changed for it.
 
-   The 20 legs, the coupling capacitance of 1.34 pF and the abutting rings
-   raise the CPU time of a whole-detector run. The function bench at typ took
-   94.3 CPU-s with the bias and gain extracted against 50.5 CPU-s with their
-   schematics, 67.1 CPU-s with the bias alone extracted and 54.0 CPU-s with
-   the gain network alone extracted (``signoff sim signoff/labsqd.toml
-   function --corner typ -j 1``, two runs side by side on a shared host,
-   netlists and layouts of commit 3948cb1).
+   The extracted cells raise the CPU time of a whole-detector run, the bias
+   the most. Its extraction holds 20 rsil legs and 1.34 pF of wiring
+   capacitance in 196 capacitors, and no run has yet split the cost among
+   them. The function bench at typ took 94.3 CPU-s with the bias and gain
+   extracted against 50.5 CPU-s with their schematics, 67.1 CPU-s with the
+   bias alone extracted and 54.0 CPU-s with the gain network alone extracted
+   (``signoff sim signoff/labsqd.toml function --corner typ -j 1``, two runs
+   side by side on a shared host, netlists and layouts of commit 3948cb1).
 
 4 Integration
 =============
