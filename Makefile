@@ -17,6 +17,9 @@ SAMPLES  ?= 20
 SIM      := signoff sim $(CONFIG) -j $(JOBS)
 LEAVES   ?= core pair bias stage_a1 stage_a2 gain
 
+# Cells whose floating metal stays in the merged netlist (layout/merge.py)
+FLOATING_KEPT := gain
+
 # Runs are named by their commit alone, so tags are left out of the name
 RUN_NAME  = $$(git describe --always --dirty --abbrev=7 --exclude='*' 2>/dev/null || echo "an unknown commit")
 
@@ -101,7 +104,10 @@ layout: kit
 # Extraction for the models configuration, with its MOS fingers merged
 extraction: layout
 	signoff extract signoff/labsqd_layout.toml $(LEAVES)
-	for cell in $(LEAVES); do python3 layout/merge.py build/extracted/$$cell.spice build/layout/$$cell.merged.spice; done
+	for cell in $(LEAVES); do \
+	    keep=$$(case " $(FLOATING_KEPT) " in *" $$cell "*) echo --keep-floating;; esac); \
+	    python3 layout/merge.py $$keep build/extracted/$$cell.spice build/layout/$$cell.merged.spice netlist/$$cell.spice; \
+	done
 
 # Pictures of the drawn cells, each naming its commit
 doc-layout: layout
