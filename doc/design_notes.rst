@@ -1612,6 +1612,32 @@ labsqd design notes
    8.5 min, so the faults check of the models configuration was not run to
    its end.
 
+8.7 Merged extraction of the drawn leaves
+   With every leaf drawn, bench ``function`` at typ took 63.5 CPU-s
+   against 51.5 on the schematic bias and amplifier when the two ran side
+   by side, and the cost of each part was found by replacing it in the
+   merged netlists (``signoff sim signoff/labsqd.toml function --corner
+   typ -j 1``, and ngspice on copies of that run's deck). The bias's rsil,
+   drawn as 20 straight legs joined on Metal2, cost a third of a run,
+   because each leg is a compiled resistor model as dear as a MOS device.
+   One bent device in its place took the run from 97.5 to 63.6 CPU-s. The
+   floating metal that Magic extracts as nets held by 1e15 Ohm cost about a
+   tenth. Its removal took a run from 74.5 to 65.3 CPU-s. ``layout/merge.py``
+   now joins a chain of equal resistor legs whose joints touch nothing else
+   into the one device that the schematic holds between the chain's ends,
+   drops resistor dummies with all terminals on one net, and removes each
+   floating net by node elimination, which keeps the capacitance that it
+   couples between its neighbours exactly. The joints' contact heads are
+   left out of the simulated resistance, which the bias's own row reads on
+   signoff's unmerged extraction (IREF 0.9 to 1.8% below the schematic).
+   The core's load resistors, drawn as two halves, are joined in the same
+   way. The gain network keeps its floating nets, because its eight
+   resistor heads that Magic leaves floating hold 148 of its 180 fF, and
+   signoff refuses a netlist with less than half of Magic's capacitance.
+   With these merges bench ``function`` at typ took 73.7 CPU-s against 67.2
+   on the schematic bias and amplifier, side by side on a loaded host, and
+   read 10976 V/W against 11024.
+
 9 Model
 =======
 
