@@ -1889,3 +1889,47 @@ labsqd design notes
    zero-input output moves 3.04 mV from -20 to 85 C there, against 1.98 mV
    before. No fix is needed for the limit, and the figure is recorded in
    ``doc/design_checks.rst`` section 3.2.
+
+10.7 Duration of the main job
+   CPU time on this machine varies with the load of other runs, so each
+   timing of the main job is given with the host reference beside it, bench
+   ``startup`` at typ on a clone of commit fcb9fbb, which takes 15 CPU-s on
+   the slower host. The table gives wall time and user plus system time
+   from ``/usr/bin/time`` around ``make JOBS=2``, with the Python environment
+   already built, and the CPU time scaled to the slower host by the
+   reference, which was run within minutes of each main job.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - commit
+        - amplifier
+        - host
+        - wall time
+        - CPU time
+        - reference
+        - CPU time on the slower host
+      * - fcb9fbb
+        - first
+        - slower host
+        - 20 min 21 s
+        - 34 CPU-min
+        - 15 CPU-s
+        - 34 CPU-min
+      * - 73b93f6
+        - first
+        - this machine
+        - 21 min 50 s
+        - 37.9 CPU-min
+        - 20.2 to 21.4 CPU-s
+        - 27 to 28 CPU-min
+      * - 9e8aaa2
+        - revised
+        - this machine
+        - 21 min 13 s
+        - 37.0 CPU-min
+        - 16.9 to 22.7 CPU-s
+        - 24 to 33 CPU-min
+
+   The main job prints a line at the start and the end of its staircase
+   run, and the two staircases take most of its time.
