@@ -155,28 +155,21 @@ def noise_bench(folder):
 
 # ---------------------------------------------------------------- drift
 def drift(folder):
+    """Zero-input spread over -20, 27 and 85 C over the responsivity at 85 C, the lesser end."""
     zeros = {}
-    responsivities = {}
-    tails = {}
-    for name in ("cold", "room", "hot"):
+    for name in ("cold", "room"):
         plot = rawfile.read_one(os.path.join(folder, f"drift_{name}.raw"))
-        if name == "room":
-            _alive(plot)
-            zeros[name] = zero_reference(steps(plot.scale, plot["dbm"], plot["out"]))
-            continue
-        _, zeros[name], change, tail = sweep(plot)
-        responsivities[name] = transfer.responsivity(change)
-        tails[name] = tail.slow_ns
+        _alive(plot)
+        zeros[name] = zero_reference(steps(plot.scale, plot["dbm"], plot["out"]))
+    _, zeros["hot"], change, tail = sweep(rawfile.read_one(os.path.join(folder, "drift_hot.raw")))
+    weakest = transfer.responsivity(change)
     spread = max(zeros.values()) - min(zeros.values())
-    weakest = transfer.least(responsivities.values())
     return {
         "out_cold_v": zeros["cold"],
         "out_room_v": zeros["room"],
         "out_hot_v": zeros["hot"],
-        "resp_cold_v_per_w": responsivities["cold"],
-        "resp_hot_v_per_w": responsivities["hot"],
-        "tail_cold_ns": tails["cold"],
-        "tail_hot_ns": tails["hot"],
+        "resp_hot_v_per_w": weakest,
+        "tail_hot_ns": tail.slow_ns,
         "drift_uw": spread / weakest * 1e6,
     }
 

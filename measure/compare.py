@@ -26,7 +26,7 @@ RECORDS = {
     "function":      ["function.raw"],
     "noise":         ["noise_tran.raw"],
     "model":         ["sweep.raw"],
-    "drift":         ["drift_cold.raw", "drift_hot.raw"],
+    "drift":         ["drift_hot.raw"],
 }
 
 
@@ -82,9 +82,8 @@ def compare(folders):
             if bench == "drift":
                 if not windows:
                     raise MeasureError("a drift record needs the reference_window run")
-                for name, end in zip(("cold", "hot"), names):
-                    value = transfer.responsivity(_changes(folder, end))
-                    rows.append((bench, f"resp_{name}", (value / windows[name] - 1.0) * 100.0, "%"))
+                value = transfer.responsivity(_changes(folder, names[0]))
+                rows.append((bench, "resp_hot", (value / windows["hot"] - 1.0) * 100.0, "%"))
                 continue
             if bench in ("function", "noise") and windows:
                 value = transfer.responsivity(_changes(folder, names[0]))

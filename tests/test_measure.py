@@ -346,31 +346,42 @@ def test_least_is_order_free(pair):
     assert transfer.least(pair) == 3.0
 
 
-def write_drift(folder, responsivities, zeros):
+def write_drift(folder, responsivity, zeros, cold_window=False):
     for name, zero in zip(("cold", "room", "hot"), zeros):
-        if name == "room":
-            record = synthetic.record(synthetic.square_law(1.0), [(0, -200), (20e-9, -200)], zero_out=zero)
-            synthetic.write_raw(folder / "drift_room.raw", [("Transient", record)])
+        if name == "hot" or cold_window and name == "cold":
+            write_single(folder, f"drift_{name}", synthetic.square_law(responsivity), zero_out=zero, poles=SETTLING_TYP)
         else:
-            law = synthetic.square_law(responsivities[0 if name == "cold" else 1])
-            write_single(folder, f"drift_{name}", law, zero_out=zero, poles=SETTLING_TYP)
+            record = synthetic.record(synthetic.square_law(1.0), [(0, -200), (5e-9, -200)], zero_out=zero)
+            synthetic.write_raw(folder / f"drift_{name}.raw", [("Transient", record)])
 
 
-def test_drift_takes_the_weaker_end_in_either_order(tmp_path):
-    answers = []
-    for order in ((8e3, 5e3), (5e3, 8e3)):
-        folder = tmp_path / f"{order[0]:.0f}"
-        folder.mkdir()
-        write_drift(folder, order, (0.890, 0.8905, 0.8903))
-        answers.append(benches.drift(folder)["drift_uw"])
-    assert answers[0] == pytest.approx(answers[1], rel=0.01)
-    assert answers[0] == pytest.approx(0.5e-3 / 5e3 * 1e6, rel=0.01)
+def test_drift_known_answer(tmp_path):
+    write_drift(tmp_path, 5e3, (0.8905, 0.8903, 0.8900))
+    figures = benches.drift(tmp_path)
+    assert figures["out_cold_v"] == pytest.approx(0.8905, abs=1e-9)
+    assert figures["out_hot_v"] == pytest.approx(0.8900, abs=1e-9)
+    assert figures["resp_hot_v_per_w"] == pytest.approx(5e3, rel=0.006)
+    assert figures["drift_uw"] == pytest.approx(0.5e-3 / 5e3 * 1e6, rel=0.01)
+
+
+def test_drift_cold_zero_is_read_before_any_window(tmp_path):
+    write_drift(tmp_path, 5e3, (0.8905, 0.8903, 0.8900), cold_window=True)
+    assert benches.drift(tmp_path)["out_cold_v"] == pytest.approx(0.8905, abs=1e-9)
 
 
 @pytest.mark.parametrize("zeros", list(itertools.permutations((0.8900, 0.8903, 0.8905))))
 def test_drift_spread_is_max_minus_min_in_any_order(tmp_path, zeros):
-    write_drift(tmp_path, (5e3, 5e3), zeros)
+    write_drift(tmp_path, 5e3, zeros)
     assert benches.drift(tmp_path)["drift_uw"] == pytest.approx(0.5e-3 / 5e3 * 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("name", ["cold", "room"])
+def test_drift_refuses_a_dead_zero_input_record(tmp_path, name):
+    write_drift(tmp_path, 5e3, (0.8905, 0.8903, 0.8900))
+    record = synthetic.record(synthetic.square_law(1.0), [(0, -200), (5e-9, -200)], supply=5e-6)
+    synthetic.write_raw(tmp_path / f"drift_{name}.raw", [("Transient", record)])
+    with pytest.raises(MeasureError, match="dead"):
+        benches.drift(tmp_path)
 
 
 def test_phase_margin_in_either_order(tmp_path):
@@ -552,10 +563,9 @@ def test_compare_drift_ends(tmp_path):
     write_reference(tmp_path / "reference" / "slow_hot", law, drift=True)
     bench = tmp_path / "drift" / "slow_hot"
     bench.mkdir(parents=True)
-    write_drift(bench, (10.2e3, 9.9e3), (0.890, 0.8905, 0.8903))
+    write_drift(bench, 9.9e3, (0.890, 0.8905, 0.8903))
     rows = {name: error for _, name, error, _ in compare.compare([str(tmp_path / "reference" / "slow_hot"), str(bench)])}
-    assert rows["resp_cold"] == pytest.approx(2.0, abs=0.1)
-    assert rows["resp_hot"] == pytest.approx(-1.0, abs=0.1)
+    assert rows == {"resp_hot": pytest.approx(-1.0, abs=0.1)}
 
 
 def test_compare_refuses_mixed_corners(tmp_path):
