@@ -17,7 +17,7 @@ from measure import MeasureError, benches, compare, loop, rawfile, settling, sta
 
 LOW_LEVELS  = list(range(-47, -27))
 HIGH_LEVELS = list(range(-30, -9))
-LOW_STEP    = 20e-9
+LOW_STEP    = 25e-9
 HIGH_STEP   = 15e-9
 ROOT        = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
