@@ -1007,6 +1007,237 @@ labsqd design notes
    reading that holds beside the carrier ripple (section 6.13), and fewer
    drift windows, since each of the 25 runs holds two 34 ns windows.
 
+6.17 Runs behind the levers
+   Each bench below was run before its lever, on commit 877fc69, and after
+   it, on the lever's own commit, with ``signoff sim signoff/labsqd.toml
+   BENCH --corner CORNER -j 1 --samples 0`` inside ``/usr/bin/time``, at typ
+   and slow_hot. Benches
+   ``reference`` and ``reference_window`` ran on commit 877fc69 at the same
+   corners, and ``python3 -m measure.compare`` read each record beside them
+   (section 6.14). The bar of every lever is 1% in level and responsivity
+   and 0.02 dB/dB in slope against the reference, at typ and at slow_hot.
+   The table gives the CPU time of the reference runs on this machine.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench
+        - typ (CPU-min)
+        - slow_hot (CPU-min)
+      * - reference
+        - 22.9
+        - 25.8
+      * - reference_window
+        - 14.6
+        - 15.2
+
+   The machine was shared with other work throughout, and the same run
+   took up to 24% more CPU time from one run to the next. Bench
+   ``startup`` at typ on a clone of commit fcb9fbb took 13.1, 14.2, 17.5 and
+   14.4 CPU-s between the runs, with a mean of 14.8 s, against 15 CPU-s on
+   the slower host. CPU times are scaled to the slower host by 15 s over
+   14.8 s, a factor of 1.015. Where a bench ran twice before and twice after
+   its lever, the means are given.
+
+6.18 One carrier window a drift run
+   Row ``drift`` divides the zero-input spread over -20, 27 and 85 C by the
+   lesser of the -30 dBm responsivities at -20 C and 85 C. The bench held a
+   34 ns window at each end, and each of its 25 runs in CI paid for both.
+   The responsivity at -20 C is about twice that at 85 C at every corner and
+   over mismatch, so the window at -20 C never set the figure. The table
+   gives both ends from the bench with two windows on commit 877fc69, from
+   bench ``reference_window`` on the same commit, and from the 20 samples at
+   slow_cold and 1.32 V of ``doc/design_checks.rst`` section 3.2. slow_hot
+   and slow_cold differ in nothing in this bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - run
+        - -20 C (V/W)
+        - 85 C (V/W)
+        - ratio
+      * - drift, typ
+        - 15607
+        - 7566
+        - 2.063
+      * - drift, 20 samples at typ
+        - 14763 to 16023
+        - 7238 to 7777
+        - 2.040 to 2.096
+      * - drift, slow_hot and slow_cold
+        - 13033
+        - 6491
+        - 2.008
+      * - drift, fast_cold
+        - 17735
+        - 8094
+        - 2.191
+      * - drift, fast_hot
+        - 18215
+        - 8255
+        - 2.207
+      * - reference_window, typ
+        - 15535
+        - 7529
+        - 2.063
+      * - reference_window, slow_hot
+        - 12948
+        - 6440
+        - 2.011
+      * - drift, 20 samples at slow_cold and 1.32 V, commit f453895
+        - 12680 to 13800
+        - 6340 to 6860
+        - at least 1.85
+
+   The bench now holds the window at 85 C alone (commit 24b70ba). The zero
+   input at -20 C and at 27 C is read from 5 ns runs with no carrier, as
+   27 C was read before, so the zero input stays at all three
+   temperatures. The post script divides the spread by the responsivity at
+   85 C and no longer prints ``resp_cold_v_per_w`` and ``tail_cold_ns``.
+   Read by the new script, the 24 records of the first five rows give the
+   same drift as before to 5e-7 uW, the rounding of the printed figures. The
+   cold end would have to lose half of its responsivity against the hot
+   one for the figure to read low, which no corner, no sample and neither
+   reference shows. Bench ``reference_window`` still prints both ends, so a
+   change of the core or the bias that moves the ratio shows there. The
+   table gives the check.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - typ, before / after
+        - slow_hot, before / after
+      * - zero input at -20 C (V)
+        - 0.8950934 / 0.8950934
+        - 0.8939503 / 0.8939503
+      * - responsivity at 85 C (V/W)
+        - 7566 / 7566
+        - 6491 / 6491
+      * - drift (uW)
+        - 0.319056 / 0.319056
+        - 0.357983 / 0.357983
+      * - responsivity at 85 C against reference_window
+        - +0.50% / +0.50%
+        - +0.79% / +0.79%
+      * - responsivity at -20 C against reference_window
+        - +0.46% / not read
+        - +0.66% / not read
+      * - CPU a run (CPU-min)
+        - 1.73 / 0.94
+        - 1.76 / 0.92
+
+   The zero input at -20 C moved by less than 0.1 nV. Every other figure is
+   the same to the last digit. A run costs 45% less at typ and 48% less at
+   slow_hot. Over the 25 runs of CI, the 20 samples and the nominal run at
+   typ taken at the typ saving, the slow corners at the slow_hot saving and
+   the fast corners at the mean of both, the lever saves 19.9 CPU-min here
+   and 20.2 CPU-min on the slower host.
+
+   The bench with one window was also run over the 20 samples at typ, with
+   ``-j 2``, and at slow_cold, fast_cold and fast_hot. Row ``drift_mc`` read
+   0.186 to 0.417 uW, worst 0.416686 uW at sample 11, and row ``drift``
+   read 0.357983, 0.259823 and 0.325643 uW, each the same as with two
+   windows. The 21 runs at typ took 18.5 CPU-min, against 33.5 CPU-min for
+   the same runs with two windows and ``-j 1`` an hour earlier.
+
+6.19 Lower staircase of 20 ns steps
+   Bench ``transfer_low`` was run with 20 ns steps, read from 8 ns after
+   each edge as before (commit 67f77ba). Against bench ``reference`` it
+   read within the bar at typ and slow_hot, with the same slopes as 25 ns
+   steps. The table gives the largest errors.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - steps
+        - typ
+        - slow_hot
+      * - 25 ns, commit 877fc69
+        - levels +0.22 to +0.46%, slopes +0.0087 and +0.0001
+        - levels -0.06 to +0.39%, slopes +0.0164 and -0.0002
+      * - 20 ns, commit 67f77ba
+        - levels +0.35 to +0.59%, slopes +0.0087 and +0.0002
+        - levels -0.16 to +0.31%, slopes +0.0165 and 0.0000
+
+   The slopes are those from -41 to -40 dBm and from -29 to -28 dBm. The
+   runs cost 20% less at typ and 23% less at slow_hot (7.63 against 9.53
+   and 8.67 against 11.19 CPU-min here). The same steps were then run at
+   the other three corners. At slow_cold and fast_cold they read 12996 and
+   17754 V/W, against 13019 and 17740 V/W with 25 ns steps in the CI run on
+   commit 230ae3f. At fast_hot the fitted tail ran to its 60 ns bound and
+   every level read about 9.6% above the end of its own step, so the
+   responsivity read 9002 V/W against 8309 V/W with 25 ns steps on commit
+   877fc69. The opening steps move OUT by about 0.2 mV, and over the 12 ns
+   left after the skip their tail's real pole is not set beside the
+   carrier's ripple, as with 15 ns steps (section 6.13). The lower
+   staircase keeps its 25 ns steps (commit 91bebff).
+
+   The 25 ns record at fast_hot is near the same edge. Its fitted tail is
+   11.18 ns, and with the tail's shape taken from 6 or 8 opening steps
+   instead of 4 the same record reads 8275 and 8267 V/W, 0.4% and 0.5%
+   below the bench's figure. No reference was run at fast_hot.
+
+   Read again from 6 ns after each edge, the same 20 ns records gave 11012,
+   6454, 12984, 17754 and 8280 V/W at typ, slow_hot, slow_cold, fast_cold
+   and fast_hot, with tails of 4.3 to 8.8 ns, and moved by at most 0.1% when
+   the tail's shape was taken from 6 or 8 opening steps instead of 4. That
+   reading was not taken here. Every carrier bench, the comparison with the
+   reference and the chain check share the skip, and a skip of the lower
+   staircase alone was not run through them.
+
+6.20 Model sweep of 20 ns steps
+   The model bench's transistor sweep, 2.5 dB steps from a lead-in at
+   -42.5 dBm to -15 dBm, was run with 20 ns steps instead of 25 ns (commit
+   de4a4e4). Against bench ``reference`` at typ it read -40, -30 and
+   -15 dBm 1.04%, 1.06% and 1.36% high, outside the bar, against 0.47%,
+   0.52% and 0.63% with 25 ns steps on commit 877fc69. Row ``model`` read
+   0.0272 dB against 0.0234 dB. A 2.5 dB step settles less in 20 ns than a
+   1 dB step, as with 15 ns steps (section 9.7). The run cost 8.90 CPU-min
+   against 10.58, 16% less. The sweep keeps its 25 ns steps (commit
+   b6cf851), and the 20 ns sweep was not run at slow_hot. With 25 ns steps
+   at slow_hot on commit 877fc69 the sweep reads -40, -30 and -15 dBm
+   0.74%, 0.81% and 1.04% high, so its -15 dBm level still lies just
+   outside the 1% of the check (section 6.14).
+
+6.21 Window of bench step kept
+   Bench ``step`` holds -15 dBm for 69 ns after its edge at each corner.
+   Row ``step_settle`` allows 60 ns. The reading takes the final level over
+   the last 5 ns of the record and refuses a record whose OUT still moves
+   over the 5 ns before them, so a settling time of 60 ns needs the record
+   to reach 69 ns after the edge. A shorter window would fail a design that
+   meets the row. The deck already saves only the vectors that the reading
+   needs (commit 230ae3f). No lever was taken and none was run.
+
+6.22 Saving of the levers
+   The table gives the CPU time of the two benches that were changed or
+   tried, for all their runs in CI, on the slower host. Figures before the
+   levers are from sections 6.18 and 6.19 at the typ and slow_hot runs,
+   with the other corners at the mean of both.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench
+        - runs in CI
+        - before (CPU-min)
+        - after (CPU-min)
+      * - drift
+        - 25
+        - 44.1
+        - 23.9
+      * - transfer_low, 25 ns kept
+        - 5
+        - 52.6
+        - 52.6
+
+   Only the drift lever was taken. It saves about 20 CPU-min on the slower
+   host, so the whole run of section 6.16 is estimated at about 180
+   CPU-min there. No whole run was made with it. The 20 ns lower staircase
+   would have saved about 11 CPU-min more (41.3 against 52.6), and the
+   model sweep of 20 ns steps about 3.
+
 7 Compressing load
 ==================
 
