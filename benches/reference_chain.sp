@@ -16,10 +16,10 @@ Vpd    pdsource 0 0
 * 100 ns, where every step has settled
 .param stair = 0
 Vlow   low 0 PWL(
-+ 0n -200 5n -200 6n -47 30n -47 31n -46 55n -46 56n -45 80n -45 81n -44 105n -44 106n -43 130n -43
-+ 131n -42 155n -42 156n -41 180n -41 181n -40 205n -40 206n -39 230n -39 231n -38 255n -38 256n -37
-+ 280n -37 281n -36 305n -36 306n -35 330n -35 331n -34 355n -34 356n -33 380n -33 381n -32 405n -32
-+ 406n -31 430n -31 431n -30 455n -30 456n -29 480n -29 481n -28 505n -28 )
++ 0n -200 5n -200 6n -47 25n -47 26n -46 45n -46 46n -45 65n -45 66n -44 85n -44 86n -43 105n -43
++ 106n -42 125n -42 126n -41 145n -41 146n -40 165n -40 166n -39 185n -39 186n -38 205n -38 206n -37
++ 225n -37 226n -36 245n -36 246n -35 265n -35 266n -34 285n -34 286n -33 305n -33 306n -32 325n -32
++ 326n -31 345n -31 346n -30 365n -30 366n -29 385n -29 386n -28 405n -28 )
 Vhigh  high 0 PWL(
 + 0n -200 5n -200 6n -30 20n -30 21n -29 35n -29 36n -28 50n -28 51n -27 65n -27 66n -26 80n -26
 + 81n -25 95n -25 96n -24 110n -24 111n -23 125n -23 126n -22 140n -22 141n -21 155n -21 156n -20
@@ -41,7 +41,7 @@ Bdbm   dbm 0 V = stair < 0.5 ? v(low) : stair < 1.5 ? v(high) : stair < 2.5 ? v(
 
 .control
 save v(dbm) v(out) v(vdd) v(idd) v(xdut.colr)
-tran 0.1n 505n 0 0.1n
+tran 0.1n 405n 0 0.1n
 let colr = v(xdut.colr)
 write chain_low.raw v(dbm) v(out) v(vdd) v(idd) colr
 

@@ -9,9 +9,15 @@ import sys
 import numpy as np
 
 from . import MeasureError, health, loop, noise, rawfile, settling, transfer
-from .staircase import SETTLE_WINDOW, mean_over, plateaus, powered, settled_steps, steps, zero_reference
+from .staircase import SETTLE_WINDOW, TAIL_SKIP, mean_over, plateaus, powered, settled_steps, steps, zero_reference
 
 RECOVERY_SHARE = 0.1    # of the -30 dBm change, for the overload recovery
+
+# The lower staircase steps every 20 ns and its opening steps move OUT by a
+# fraction of a millivolt. Fitted from 8 ns after each edge, their tail's real
+# pole ran to its bound at fast_hot, so that staircase is fitted from 6 ns.
+LOW_SKIP       = 6e-9   # s
+SKIPS          = {"transfer_low": LOW_SKIP}
 
 
 def _alive(plot):
@@ -23,10 +29,10 @@ def _alive(plot):
     health.check_window(plot, end - min(SETTLE_WINDOW, 0.5 * (end - start)), end)
 
 
-def sweep(plot):
+def sweep(plot, skip=TAIL_SKIP):
     """Settled output change at each RF step, read by the record's fitted tail."""
     _alive(plot)
-    record, tail = settled_steps(plot.scale, plot["dbm"], plot["out"])
+    record, tail = settled_steps(plot.scale, plot["dbm"], plot["out"], skip)
     zero = zero_reference(record)
     change = transfer.output_change(powered(record), zero)
     transfer.check_direction(change)
@@ -109,7 +115,7 @@ def overload(folder):
 # ---------------------------------------------------------------- transfer
 def _transfer(folder, name, binding, wide, with_responsivity):
     plot = rawfile.read_one(os.path.join(folder, f"{name}.raw"))
-    _, _, change, tail = sweep(plot)
+    _, _, change, tail = sweep(plot, SKIPS.get(name, TAIL_SKIP))
     figures = {}
     if with_responsivity:
         figures["resp_v_per_w"] = transfer.responsivity(change)
@@ -301,7 +307,8 @@ def chain(folder):
     deviations = []
     errors = []
     for name, binding, wide in (("low", (-40.0, -28.0), (-45.0, -28.0)), ("high", (-28.0, -15.0), (-28.0, -10.0))):
-        _, _, change, tail = sweep(rawfile.read_one(os.path.join(folder, f"chain_{name}.raw")))
+        skip = SKIPS.get(f"transfer_{name}", TAIL_SKIP)
+        _, _, change, tail = sweep(rawfile.read_one(os.path.join(folder, f"chain_{name}.raw")), skip)
         _, _, settled = _plain_sweep(rawfile.read_one(os.path.join(folder, f"chain_{name}_settled.raw")))
         figures[f"{name}_tail_ns"] = tail.slow_ns
         for suffix, (low, high) in (("", binding), ("_wide", wide)):

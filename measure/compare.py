@@ -8,7 +8,7 @@ import os
 import sys
 
 from . import MeasureError, rawfile, transfer
-from .benches import REFERENCE_SLOPES, level_slopes, sweep
+from .benches import REFERENCE_SLOPES, SKIPS, TAIL_SKIP, level_slopes, sweep
 
 LEVEL_LIMIT = 1.0       # %, a level or responsivity against the reference
 SLOPE_LIMIT = 0.02      # dB/dB, a local slope against the reference
@@ -30,8 +30,8 @@ RECORDS = {
 }
 
 
-def _changes(folder, name):
-    return sweep(rawfile.read_one(os.path.join(folder, name)))[2]
+def _changes(folder, name, skip=TAIL_SKIP):
+    return sweep(rawfile.read_one(os.path.join(folder, name)), skip)[2]
 
 
 def _references(folders):
@@ -91,7 +91,7 @@ def compare(folders):
                 continue
             if levels is None:
                 raise MeasureError(f"a {bench} record needs the reference run")
-            change = _changes(folder, names[0])
+            change = _changes(folder, names[0], SKIPS.get(bench, TAIL_SKIP))
             level_errors = _level_errors(change, levels, READ_RANGE[bench])
             if not level_errors:
                 raise MeasureError(f"the {bench} record shares no level with the reference")

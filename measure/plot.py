@@ -40,7 +40,7 @@ def main(arguments):
             return 1
         try:
             netlist = source(paths[0])
-            _, zero, change, _ = benches.sweep(rawfile.read_one(paths[0]))
+            _, zero, change, _ = benches.sweep(rawfile.read_one(paths[0]), benches.SKIPS.get(name, benches.TAIL_SKIP))
         except MeasureError as error:
             print(f"plot: {error}", file=sys.stderr)
             return 1

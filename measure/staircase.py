@@ -188,7 +188,7 @@ def _shape(u, change, scale):
     return best[0]
 
 
-def settled_steps(time, dbm, signal):
+def settled_steps(time, dbm, signal, skip=TAIL_SKIP):
     """Each plateau with its settled level, and the tail measured in the record.
 
     The opening zero-input step starts from the operating point and is read by
@@ -207,7 +207,7 @@ def settled_steps(time, dbm, signal):
     result = [Step(level, start, end, zero)]
 
     # equal windows over the end of each later step
-    count = min(int(np.floor((end - start - TAIL_SKIP) / TAIL_BIN + 1e-9)) for _, start, end in runs[1:])
+    count = min(int(np.floor((end - start - skip) / TAIL_BIN + 1e-9)) for _, start, end in runs[1:])
     if count < TAIL_BINS_MIN:
         raise MeasureError(f"the steps are too short for a tail fit: {count} bins after the edge")
     windows = [_bins(time, signal, start, end, count) for _, start, end in runs[1:]]

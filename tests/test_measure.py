@@ -17,7 +17,7 @@ from measure import MeasureError, benches, compare, loop, rawfile, settling, sta
 
 LOW_LEVELS  = list(range(-47, -27))
 HIGH_LEVELS = list(range(-30, -9))
-LOW_STEP    = 25e-9
+LOW_STEP    = 20e-9
 HIGH_STEP   = 15e-9
 ROOT        = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -545,6 +545,31 @@ def test_compare_sees_a_level_error(tmp_path, scale, outside):
     assert set(levels) == {"level_m41", "level_m40", "level_m31", "level_m30", "level_m29", "level_m28"}
     assert max(abs(error) for error in slopes) < 0.005
     assert (compare.judge(rows) > 0) == outside
+
+
+def test_compare_reads_the_lower_staircase_as_its_bench(tmp_path):
+    law = synthetic.square_law(10e3)
+    write_reference(tmp_path / "reference" / "typ", law)
+    bench = tmp_path / "transfer_low" / "typ"
+    bench.mkdir(parents=True)
+    write_low(bench, law, poles=SETTLING_SLOW_HOT)
+    reference = benches.reference(tmp_path / "reference" / "typ")["resp_v_per_w"]
+    read = benches.transfer_low(bench)["resp_v_per_w"]
+    rows = {name: error for _, name, error, _ in compare.compare([str(tmp_path / "reference" / "typ"), str(bench)])}
+    assert rows["level_m30"] == pytest.approx((read / reference - 1.0) * 100.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("poles", [SETTLING_TYP, SETTLING_SLOW_HOT, (5.0e-9, (5.5e-9, 33e6))],
+                         ids=["typ", "slow_hot", "fast_hot"])
+def test_lower_staircase_is_read_from_its_own_skip(tmp_path, poles):
+    law = synthetic.square_law(10e3)
+    write_low(tmp_path, law, poles=poles)
+    record = rawfile.read_one(tmp_path / "transfer_low.raw")
+    _, tail = staircase.settled_steps(record.scale, record["dbm"], record["out"], benches.LOW_SKIP)
+    figures = benches.transfer_low(tmp_path)
+    assert figures["resp_v_per_w"] == pytest.approx(10e3, rel=0.003)
+    assert figures["tail_ns"] == pytest.approx(tail.slow_ns)
+    assert figures["tail_ns"] == pytest.approx(poles[0] * 1e9, rel=0.1)
 
 
 def test_compare_sees_a_bent_slope(tmp_path):
