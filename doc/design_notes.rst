@@ -1143,49 +1143,101 @@ labsqd design notes
    the same runs with two windows and ``-j 1`` an hour earlier.
 
 6.19 Lower staircase of 20 ns steps
-   Bench ``transfer_low`` was run with 20 ns steps, read from 8 ns after
-   each edge as before (commit 67f77ba). Against bench ``reference`` it
-   read within the bar at typ and slow_hot, with the same slopes as 25 ns
-   steps. The table gives the largest errors.
-
-   .. list-table::
-      :header-rows: 1
-
-      * - steps
-        - typ
-        - slow_hot
-      * - 25 ns, commit 877fc69
-        - levels +0.22 to +0.46%, slopes +0.0087 and +0.0001
-        - levels -0.06 to +0.39%, slopes +0.0164 and -0.0002
-      * - 20 ns, commit 67f77ba
-        - levels +0.35 to +0.59%, slopes +0.0087 and +0.0002
-        - levels -0.16 to +0.31%, slopes +0.0165 and 0.0000
-
-   The slopes are those from -41 to -40 dBm and from -29 to -28 dBm. The
-   runs cost 20% less at typ and 23% less at slow_hot (7.63 against 9.53
-   and 8.67 against 11.19 CPU-min here). The same steps were then run at
-   the other three corners. At slow_cold and fast_cold they read 12996 and
-   17754 V/W, against 13019 and 17740 V/W with 25 ns steps in the CI run on
-   commit 230ae3f. At fast_hot the fitted tail ran to its 60 ns bound and
-   every level read about 9.6% above the end of its own step, so the
+   Bench ``transfer_low`` was first run with 20 ns steps, read from 8 ns
+   after each edge as before (commit 67f77ba). Against bench ``reference``
+   it read within the bar at typ and slow_hot, with the same slopes as
+   25 ns steps. At slow_cold and fast_cold it read 12996 and 17754 V/W,
+   against 13019 and 17740 V/W with 25 ns steps in the CI run on commit
+   230ae3f. At fast_hot the fitted tail ran to its 60 ns bound and every
+   level read about 9.6% above the end of its own step, so the
    responsivity read 9002 V/W against 8309 V/W with 25 ns steps on commit
    877fc69. The opening steps move OUT by about 0.2 mV, and over the 12 ns
    left after the skip their tail's real pole is not set beside the
-   carrier's ripple, as with 15 ns steps (section 6.13). The lower
-   staircase keeps its 25 ns steps (commit 91bebff).
+   carrier's ripple, as with 15 ns steps (section 6.13). That attempt was
+   undone (commit 91bebff).
 
    The 25 ns record at fast_hot is near the same edge. Its fitted tail is
    11.18 ns, and with the tail's shape taken from 6 or 8 opening steps
    instead of 4 the same record reads 8275 and 8267 V/W, 0.4% and 0.5%
    below the bench's figure. No reference was run at fast_hot.
 
-   Read again from 6 ns after each edge, the same 20 ns records gave 11012,
-   6454, 12984, 17754 and 8280 V/W at typ, slow_hot, slow_cold, fast_cold
-   and fast_hot, with tails of 4.3 to 8.8 ns, and moved by at most 0.1% when
-   the tail's shape was taken from 6 or 8 opening steps instead of 4. That
-   reading was not taken here. Every carrier bench, the comparison with the
-   reference and the chain check share the skip, and a skip of the lower
-   staircase alone was not run through them.
+   The lower staircase now steps every 20 ns and its steps are fitted from
+   6 ns after each edge (commit 5ce05a3). The other staircases and windows
+   keep 8 ns. The chain check, the comparison with the reference and the
+   plot of the main job read the lower staircase with the same skip. Read
+   so, the 20 ns records of commit 67f77ba, whose deck is the same, give
+   tails of 4.3 to 8.8 ns at the five corners, and each figure moves by at
+   most 0.1% when the tail's shape is taken from 6 or 8 opening steps
+   instead of 4. The table gives the check against bench ``reference``,
+   with the largest errors of the levels from -41 to -28 dBm and the slopes
+   from -41 to -40 dBm and from -29 to -28 dBm.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - steps and skip
+        - typ
+        - slow_hot
+      * - 25 ns, 8 ns, commit 877fc69
+        - levels +0.22 to +0.46%, slopes +0.0087 and +0.0001
+        - levels -0.06 to +0.39%, slopes +0.0164 and -0.0002
+      * - 20 ns, 8 ns, commit 67f77ba
+        - levels +0.35 to +0.59%, slopes +0.0087 and +0.0002
+        - levels -0.16 to +0.31%, slopes +0.0165 and 0.0000
+      * - 20 ns, 6 ns, commit 5ce05a3
+        - levels +0.05 to +0.29%, slopes +0.0087 and +0.0002
+        - levels -0.34 to +0.13%, slopes +0.0164 and 0.0000
+
+   Every figure lies within the bar. The table gives the bench's own
+   figures at each corner, with 25 ns steps on commit 877fc69 (slow_cold
+   and fast_cold from the CI run on commit 230ae3f) and with 20 ns steps
+   read from 6 ns.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - responsivity, 25 ns / 20 ns (V/W)
+        - slopes -40 to -28 dBm, 20 ns
+        - least step -40 to -28 dBm, 20 ns (uV)
+        - tail, 20 ns (ns)
+      * - typ
+        - 11031 / 11012
+        - 1.0007 to 1.0049
+        - 284.3
+        - 5.94
+      * - slow_hot
+        - 6471 / 6454
+        - 1.0006 to 1.0036
+        - 166.7
+        - 8.79
+      * - slow_cold
+        - 13019 / 12984
+        - 1.0009 to 1.0068
+        - 335.0
+        - 8.08
+      * - fast_cold
+        - 17740 / 17754
+        - 1.0009 to 1.0067
+        - 458.1
+        - 4.30
+      * - fast_hot
+        - 8309 / 8280
+        - 1.0001 to 1.0010
+        - 214.5
+        - 5.23
+
+   Bench ``reference_chain`` on commit 5ce05a3, with no carrier, read the
+   lower staircase's slopes within 0.0007 of the settled ones over -40 to
+   -28 dBm and within 0.0015 over -45 to -28 dBm at all five corners, with
+   tails of 3.0 to 8.6 ns (0.8 CPU-min a run). Bench ``transfer_low`` run
+   on commit 5ce05a3 at typ, slow_hot and fast_hot gave the figures of the
+   table to the printed digits, in 7.53, 8.55 and 8.20 CPU-min. The runs of
+   commit 67f77ba, made side by side with those of commit 877fc69, cost 20%
+   less at typ and 23% less at slow_hot, 7.63 against 9.53 and 8.67
+   against 11.19 CPU-min here. Over the five runs of CI, the other
+   corners at the mean of both, the lever saves 11.1 CPU-min here and
+   11.2 CPU-min on the slower host.
 
 6.20 Model sweep of 20 ns steps
    The model bench's transistor sweep, 2.5 dB steps from a lead-in at
@@ -1211,10 +1263,10 @@ labsqd design notes
    needs (commit 230ae3f). No lever was taken and none was run.
 
 6.22 Saving of the levers
-   The table gives the CPU time of the two benches that were changed or
-   tried, for all their runs in CI, on the slower host. Figures before the
-   levers are from sections 6.18 and 6.19 at the typ and slow_hot runs,
-   with the other corners at the mean of both.
+   The table gives the CPU time of the two benches that were changed, for
+   all their runs in CI, on the slower host. The figures come from the typ
+   and slow_hot runs of sections 6.18 and 6.19, with the other corners at
+   the mean of both.
 
    .. list-table::
       :header-rows: 1
@@ -1227,16 +1279,15 @@ labsqd design notes
         - 25
         - 44.1
         - 23.9
-      * - transfer_low, 25 ns kept
+      * - transfer_low
         - 5
         - 52.6
-        - 52.6
+        - 41.3
 
-   Only the drift lever was taken. It saves about 20 CPU-min on the slower
-   host, so the whole run of section 6.16 is estimated at about 180
-   CPU-min there. No whole run was made with it. The 20 ns lower staircase
-   would have saved about 11 CPU-min more (41.3 against 52.6), and the
-   model sweep of 20 ns steps about 3.
+   The two levers save about 31 CPU-min on the slower host, so the whole
+   run of section 6.16 is estimated at about 169 CPU-min there. No whole
+   run was made with them. The model sweep of 20 ns steps would have saved
+   about 3 CPU-min more (section 6.20).
 
 7 Compressing load
 ==================
