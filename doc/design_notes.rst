@@ -1169,8 +1169,8 @@ labsqd design notes
    tails of 4.3 to 8.8 ns at the five corners, and each figure moves by at
    most 0.1% when the tail's shape is taken from 6 or 8 opening steps
    instead of 4. The table gives the check against bench ``reference``,
-   with the largest errors of the levels from -41 to -28 dBm and the slopes
-   from -41 to -40 dBm and from -29 to -28 dBm.
+   with the largest errors of the levels that both hold from -41 to -28 dBm
+   and of the slopes from -41 to -40 dBm and from -29 to -28 dBm.
 
    .. list-table::
       :header-rows: 1
