@@ -143,7 +143,9 @@ wcs, 1.08 V, 85 C), slow_cold (ss, wcs, 1.08 V, -20 C), fast_cold (ff, bcs,
    input pair as extracted (capacitance only), with the bias and the rest of
    the amplifier as schematics and estimated wire loads on their nets.
    signoff labels such a run "on the schematic", because the bias is not
-   drawn. Model means the Verilator model with its parameters fitted at that
+   drawn. The bias, both op-amp stages and the gain network have since been
+   drawn as well (section 4.6), and the figures of the run with every leaf
+   extracted are in the README. Model means the Verilator model with its parameters fitted at that
    corner. Unless a figure names another run, it comes from the CI run on
    commit 230ae3f, a clean clone run by ``bash .ci/run``, which runs
    ``signoff run signoff/labsqd.toml`` and ``signoff run
@@ -773,13 +775,52 @@ so section 4.4 does not stand for it.
         - 0.190
 
 4.6 Layout
-   The core measures 120.2 um by 146.0 um and the input pair 30.4 um by
-   5.5 um. Both are drawn by ``make layout``. The CI run on commit 230ae3f
-   gives their areas as 17552 um2 and 168.2 um2.
+   Every leaf of the detector is drawn by ``make layout``, one Magic script
+   a leaf, and ``stage_a1`` and ``stage_a2`` by one script with the sizes of
+   each as its parameters. The top cell ``labsqd`` is a schematic that
+   places them. The table gives each leaf's size and the area that
+   ``signoff run signoff/labsqd_layout.toml`` reports for it on commit
+   1fda348.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - cell
+        - contents
+        - size (um)
+        - area (um2)
+      * - ``core``
+        - rectifier, replica, mirror, loads, hold and coupling caps
+        - 120.2 by 146.0
+        - 17552
+      * - ``pair``
+        - input pair of one op-amp
+        - 30.4 by 5.5
+        - 168.2
+      * - ``bias``
+        - beta multiplier, start-up, power-down, mirrors
+        - 164.6 by 82.8
+        - 13620
+      * - ``stage_a1``, ``stage_a2``
+        - op-amp stage less its pair, one each
+        - 98.3 by 65.1
+        - 6394.7 each
+      * - ``gain``
+        - gain network with its lead capacitors
+        - 34.5 by 122.3
+        - 4225.6
 
    .. image:: core_layout.png
 
    .. image:: pair_layout.png
+
+   .. image:: bias_layout.png
+
+   .. image:: stage_a1_layout.png
+
+   .. image:: stage_a2_layout.png
+
+   .. image:: gain_layout.png
 
 5 RF port, power-down and overload
 ==================================
