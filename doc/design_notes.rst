@@ -333,6 +333,49 @@ labsqd design notes
    The one printed difference was ``release_error_uv``, 0.814 against
    0.812, which is the settling of a 3 us run and not a device change.
 
+2.13 Overshoot of the drawn second op-amp
+   With every leaf extracted, the CI run on commit 0e169ef missed own row
+   ``step_overshoot`` at fast_cold (3.29%) and fast_hot (2.92%) against 2%,
+   where the schematic amplifier of commit 230ae3f gave at most 1.68%.
+   Putting one leaf back to its schematic at a time (bench ``step`` at
+   fast_cold) gave 2.24% with the schematic gain network and 2.63% with
+   the schematic stages, so both add to it. The table gives the trials on
+   the drawn leaves, each run by benches ``step`` and ``stability``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - overshoot fast_cold / fast_hot (%)
+        - settling slow_hot (ns)
+        - least phase margin (deg)
+      * - none, commit 0e169ef
+        - 3.29 / 2.92
+        - 43.0
+        - 62.2, fast_hot
+      * - lead capacitor C4 of 10 um
+        - 0.003 / 0.007
+        - OUT still moving at the end of the step
+        - 63.8, fast_cold
+      * - lead capacitor C4 of 12 um
+        - 0.05 / 0.07
+        - not run, 49 to 51 ns at the fast corners
+        - 58.9, fast_cold
+      * - A2's Miller capacitor of 24 um
+        - 0.19 / 0.30
+        - 49.5
+        - 68.4, fast_hot
+      * - A2's Miller capacitor of 23 um
+        - 1.01 / 1.13
+        - 46.25
+        - 65.4, fast_hot
+
+   A larger lead capacitor puts a slow pole-zero pair into A2's loop, which
+   the slow corners do not settle within the window. The Miller capacitor
+   of 23 um is kept. It holds A2's loop crossover at 16.9 MHz at slow_hot,
+   above the 16 MHz floor that the staircase steps need, where 24 um would
+   take it to about 15.3 MHz.
+
 3 Bias
 ======
 
