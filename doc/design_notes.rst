@@ -340,7 +340,8 @@ labsqd design notes
    Putting one leaf back to its schematic at a time (bench ``step`` at
    fast_cold) gave 2.24% with the schematic gain network and 2.63% with
    the schematic stages, so both add to it. The table gives the trials on
-   the drawn leaves, each run by benches ``step`` and ``stability``.
+   the drawn leaves, each run by benches ``step``, ``stability`` and, for
+   the last four, ``transfer_high`` at fast_cold.
 
    .. list-table::
       :header-rows: 1
@@ -349,32 +350,50 @@ labsqd design notes
         - overshoot fast_cold / fast_hot (%)
         - settling slow_hot (ns)
         - least phase margin (deg)
+        - transfer_high at fast_cold
       * - none, commit 0e169ef
         - 3.29 / 2.92
         - 43.0
         - 62.2, fast_hot
-      * - lead capacitor C4 of 10 um
-        - 0.003 / 0.007
-        - OUT still moving at the end of the step
-        - 63.8, fast_cold
+        - read
       * - lead capacitor C4 of 12 um
         - 0.05 / 0.07
         - not run, 49 to 51 ns at the fast corners
         - 58.9, fast_cold
+        - not run
+      * - lead capacitor C4 of 10 um
+        - 0.003 / 0.007
+        - OUT still moving at the end of the step
+        - 63.8, fast_cold
+        - not run
       * - A2's Miller capacitor of 24 um
         - 0.19 / 0.30
         - 49.5
         - 68.4, fast_hot
+        - -28 dBm step not read
       * - A2's Miller capacitor of 23 um
         - 1.01 / 1.13
         - 46.25
         - 65.4, fast_hot
+        - -28 dBm step not read (CI run on commit a39969f)
+      * - A2's Miller capacitor of 22.5 um
+        - 2.11 / not run
+        - not run
+        - not run
+        - -28 dBm step not read
+      * - lead capacitor C4 of 9 um
+        - 0.013 / 0.003
+        - 51.25
+        - 64.7, fast_hot
+        - read
 
    A larger lead capacitor puts a slow pole-zero pair into A2's loop, which
-   the slow corners do not settle within the window. The Miller capacitor
-   of 23 um is kept. It holds A2's loop crossover at 16.9 MHz at slow_hot,
-   above the 16 MHz floor that the staircase steps need, where 24 um would
-   take it to about 15.3 MHz.
+   at 10 um the slow corners no longer settle within the window. A larger
+   Miller capacitor damps the step, but the upper staircase's tail fit at
+   fast_cold then runs to its 60 ns bound on the opening steps, and the
+   -28 dBm step is left unread. The lead capacitor of 9 um is kept. Its
+   pair settles the step in 51.25 ns at slow_hot against 60, and A2's loop
+   crossover stays at 19.5 MHz there.
 
 3 Bias
 ======

@@ -19,6 +19,8 @@ XR3     VO1   FB2   VSS   rppd      w=1u   l=114u
 XR4A    FB2   R4M   VSS   rppd      w=1u   l=114u
 XR4B    R4M   OUT   VSS   rppd      w=1u   l=114u
 * lead capacitor across R4
-XC4     FB2   OUT         cap_cmim  w=8u   l=8u
+* 9 um rather than 8 um holds the large step's overshoot near zero with the
+* drawn stages, at 51 ns of settling at slow_hot.
+XC4     FB2   OUT         cap_cmim  w=9u   l=9u
 
 .ends gain

@@ -37,10 +37,8 @@ XRB     NBIAS SG    VSS rppd     w=0.5u l=100u
 
 * compensation
 * zero resistor about 3.3 kOhm
-* The drawn stage and gain network raised the overshoot of a large step to
-* 3.3% at fast_cold with 22 um, and 23 um brings it back to about 1%.
 XRZ     D1    CZ    VSS rppd     w=1u   l=12u
-XCC     CZ    OUT   cap_cmim     w=23u  l=23u
+XCC     CZ    OUT   cap_cmim     w=22u  l=22u
 
 * power-down
 * The first-stage output is pulled to VDD and NBIAS to VSS by the bias cell,
