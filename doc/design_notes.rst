@@ -1477,6 +1477,61 @@ labsqd design notes
    run was made with them. The model sweep of 20 ns steps would have saved
    about 3 CPU-min more (section 6.20).
 
+6.23 Whole CI runs with every leaf drawn
+   Three clean-clone runs of ``bash .ci/run`` with an empty HOME were made
+   with every leaf simulated from its merged extraction. Bench ``startup``
+   at typ on the clone of commit fcb9fbb took 15.2 and 15.7 CPU-s before
+   the first and 15.5 and 15.0 CPU-s before the second on the idle machine,
+   so this host is taken as the slower host of 15 CPU-s. The table gives
+   the runs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - commit
+        - wall time
+        - CPU-min
+        - verdict of the models configuration
+        - what else ran
+      * - 0e169ef
+        - 33.5 min
+        - 170.3
+        - FAIL, ``step_overshoot`` at fast_cold and fast_hot (section 2.13)
+        - short trials of section 2.13 near the end
+      * - a39969f
+        - 35.2 min
+        - 175.8
+        - FAIL, upper staircase unread at fast_cold (section 2.13)
+        - nothing for most of the run
+      * - 3f92966
+        - 49.4 min
+        - 225.8
+        - OPEN, only the rows of ``signoff/pending``
+        - two runs of bench ``reference`` and, in the first minutes, four
+          staircase runs
+
+   The configuration of the drawn leaves ended SIGNOFF PASS in all three.
+   The benches of the runs on commits 0e169ef and a39969f are those of
+   commit 3f92966, so about 173 CPU-min on the slower host stands for the
+   drawn product, against the budget of 170 and the 214 of today's cost.
+   The run on commit 3f92966 shared the machine with about 60 CPU-min of
+   other work, which inflates the CPU time of every process, and is not
+   taken as a figure of the run alone. ``ci_cpu_budget`` stays pending with
+   the figure of commit a39969f.
+
+   Bench ``reference`` ran at typ and slow_hot on commit 3f92966, and
+   ``python3 -m measure.compare`` read the staircases of that CI run beside
+   it. The lower staircase of 20 ns steps, fitted from 6 ns after each edge,
+   reads its levels 0.10 to 0.28% high at typ and 0.35 to 0.53% high at
+   slow_hot, and its slopes within 0.0044 dB/dB. The upper staircase of
+   15 ns steps reads its levels 0.57 to 0.81% high at typ and 1.22 to 1.49%
+   high at slow_hot, and its slopes within 0.005 dB/dB. The slow_hot levels
+   are outside the 1% of the check, against 0.12 to 0.82% on the amplifier
+   of commit 4b513c5. The 9 um lead capacitor of section 2.13 leaves a
+   slower part in the tail that a 15 ns step does not separate from the
+   level. No row of the upper staircase reads a level, and the miss stands
+   in ``signoff/pending`` as ``transfer_high_reference``.
+
 7 Compressing load
 ==================
 

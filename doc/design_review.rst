@@ -576,8 +576,11 @@ row held, the step settled with no ringing and power-down drew at most
        land and are measured before the extracted leaves enter the models
        configuration.
      - The CPU time of the whole run with the host reference, in the README
-       and ``doc/design_notes.rst`` section 6. ``ci_cpu_budget`` stays in
-       ``signoff/pending`` until the budget holds.
+       and ``doc/design_notes.rst`` section 6.23. With one drift window a run,
+       20 ns lower-staircase steps and the merged extraction of every leaf,
+       the clean-clone run of commit a39969f took 175.8 CPU-min on a host of
+       15.2 CPU-s, about 173 on the slower host. ``ci_cpu_budget`` stays in
+       ``signoff/pending`` until the budget of 170 holds.
    * - H5
      - medium
      - Own rows ``opamp_gain`` (at least 70 dB) and ``supply_zero`` (at most
