@@ -391,7 +391,7 @@ labsqd design notes
    at 10 um the slow corners no longer settle within the window. A larger
    Miller capacitor damps the step, but the upper staircase's tail fit at
    fast_cold then runs to its 60 ns bound on the opening steps, and the
-   -28 dBm step is left unread. The lead capacitor of 9 um is kept. Its
+   -28 dBm step is left unread. The phase-lead capacitor of 9 um is kept. Its
    pair settles the step in 51.25 ns at slow_hot against 60, and A2's loop
    crossover stays at 19.5 MHz there.
 
@@ -1941,7 +1941,7 @@ labsqd design notes
    The match error is -1.03% to +0.81% at three sigma about its mean, against
    1.8%. Without mismatch the extracted network reads R2/R1 = 0.5000 and
    R4/R3 = 2.0000. Magic extracts no wiring resistance, so the ratios move
-   only by the units' own mismatch. The lead zeros read 13.97 MHz for R2 and
+   only by the units' own mismatch. The phase-lead zeros read 13.97 MHz for R2 and
    C2 and 28.96 MHz for R4 and C4, against 14.03 and 29.07 MHz on the
    schematic. The planted fault ``gain_units_swapped`` swaps the north ends
    of XR1B and XR4B in the drawing, and LVS of gain catches it.
