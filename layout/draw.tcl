@@ -3,6 +3,27 @@
 # Painting helpers shared by the layout scripts
 # -----------------------------------------------------------------------------
 
+# Sizes and the first two nets of each instance in the cell's schematic
+proc schematic_sizes {cell} {
+    set sizes [dict create]
+    set netlist [open netlist/$cell.spice]
+    foreach line [split [read $netlist] "\n"] {
+        if {[regexp {^(X\w+)\s+(\w+)\s+(\w+)} $line -> instance first second]} {
+            dict set sizes $instance nodes [list $first $second]
+            foreach {-> key value} [regexp -all -inline {(\w+)=([0-9.]+)u?} $line] {
+                dict set sizes $instance $key $value
+            }
+        }
+    }
+    close $netlist
+    return $sizes
+}
+
+# One size of an instance, from the sizes the drawing script read
+proc size {instance key} {
+    return [expr {double([dict get $::sizes $instance $key])}]
+}
+
 proc rect {layer x1 y1 x2 y2} {
     box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
     paint $layer

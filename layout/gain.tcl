@@ -10,21 +10,7 @@ file mkdir $out
 
 # ---------------------------------------------------------------- sizes
 # Sizes and nets come from the schematic, so that the drawing follows it
-set sizes [dict create]
-set netlist [open netlist/gain.spice]
-foreach line [split [read $netlist] "\n"] {
-    if {[regexp {^(X\w+)\s+(\w+)\s+(\w+)} $line -> instance first second]} {
-        dict set sizes $instance nodes [list $first $second]
-        foreach {-> key value} [regexp -all -inline {(\w+)=([0-9.]+)u?} $line] {
-            dict set sizes $instance $key $value
-        }
-    }
-}
-close $netlist
-
-proc size {instance key} {
-    return [expr {double([dict get $::sizes $instance $key])}]
-}
+set sizes [schematic_sizes gain]
 
 set unit_w [size XR2 w]
 set unit_l [size XR2 l]

@@ -9,21 +9,7 @@ set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"
 file mkdir $out
 
 # ---------------------------------------------------------------- sizes
-set sizes [dict create]
-set netlist [open netlist/$cell.spice]
-foreach line [split [read $netlist] "\n"] {
-    if {[regexp {^(X\w+)\s+(\w+)\s+(\w+)} $line -> instance first second]} {
-        dict set sizes $instance nodes [list $first $second]
-        foreach {-> key value} [regexp -all -inline {(\w+)=([0-9.]+)u?} $line] {
-            dict set sizes $instance $key $value
-        }
-    }
-}
-close $netlist
-
-proc size {instance key} {
-    return [expr {double([dict get $::sizes $instance $key])}]
-}
+set sizes [schematic_sizes $cell]
 
 proc fingers {instance} {
     return [expr {int([size $instance ng])}]
