@@ -139,523 +139,309 @@ wcs, 1.08 V, 85 C), slow_cold (ss, wcs, 1.08 V, -20 C), fast_cold (ff, bcs,
 ============================
 
 3.1 Sources of the figures
-   Every figure below names its source. Extracted means the drawn core and
-   input pair as extracted (capacitance only), with the bias and the rest of
-   the amplifier as schematics and estimated wire loads on their nets.
-   signoff labels such a run "on the schematic", because the bias is not
-   drawn. The bias, both op-amp stages and the gain network have since been
-   drawn as well (section 4.6), and the figures of the run with every leaf
-   extracted are in the README. Model means the Verilator model with its parameters fitted at that
-   corner. Unless a figure names another run, it comes from the CI run on
-   commit 230ae3f, a clean clone run by ``bash .ci/run``, which runs
-   ``signoff run signoff/labsqd.toml`` and ``signoff run
-   signoff/labsqd_layout.toml``, at VREF 0.89 V with 2 pF on OUT. NEP
-   figures are estimates from ``.noise`` at zero input, divided by the
-   responsivity at -30 dBm.
+   The figures of sections 3.2 to 3.4, 5.2 and 7 come from the CI run on
+   commit 3f92966, a clean clone run by ``bash .ci/run`` with an empty HOME.
+   It ran ``signoff run signoff/labsqd.toml`` and ``signoff run
+   signoff/labsqd_layout.toml`` at VREF 0.89 V with 2 pF on OUT, with every
+   leaf drawn and simulated from its merged extraction. The later commits
+   change no netlist, bench or reading, and ``make extraction`` on commit
+   6797dba gives the same merged netlists of the six leaves, byte for byte,
+   as on commit 3f92966.
 
-   In that run the configuration of the drawn cells ended SIGNOFF PASS, with
-   no DRC error, both cells matched by LVS, and the planted layout fault
-   caught by LVS. The models configuration ended SIGNOFF OPEN. Every locked
-   row is met at every corner, and so is every own row but ``opamp_gain``
-   and ``supply_zero``, which are not met (section 3.4). Both stand in
-   ``signoff/pending``. Its planted faults were caught, the disabled
-   start-up by row ``startup`` and the swapped gain resistors by own row
-   ``model_responsivity``.
+   The record kept of that run, in the README and in ``signoff/pending``,
+   holds the figure of each own row at its worst corner, the model's error
+   at both of its corners and the figures of the rows that it missed. It
+   holds no figure of the other rows of the specification. Each of those
+   was met at every corner that it is judged at, and the tables give its
+   bound in place of a figure, as "within the limit". In those sections a
+   figure that no row bounds is not given. NEP is an estimate from
+   ``.noise`` at zero input, divided by the responsivity at -30 dBm.
+   The model's figures come from the model bench, which fits the Verilator
+   model to block simulations of the extracted leaves and compares it with
+   a transistor sweep of the whole detector.
+
+   The models configuration ended SIGNOFF OPEN. Every binding row of the
+   specification is met at every corner at which it is judged. Two stretch
+   rows of the window from -28 to -10 dBm and the own rows ``opamp_gain``
+   and ``supply_zero`` are not met, and each stands in ``signoff/pending``.
+   Both planted faults were caught, the disabled start-up by row ``startup``
+   and the swapped gain resistors by own row ``model_responsivity``. The
+   configuration of the drawn leaves ended SIGNOFF PASS, with no DRC error,
+   all six leaves matched by LVS, every own row met and both planted layout
+   faults caught by LVS.
 
    The carrier benches run the tone pre-warped at 8 points a cycle. The
-   function, noise and drift benches read one -30 dBm window of 34 ns. The
-   lower staircase steps every 25 ns and the upper one every 15 ns, and both
-   read each step from 8 ns after its edge. These benches were checked
-   against references at 32 points a cycle at typ and slow_hot, on the
-   commits named in ``doc/design_notes.rst`` section 6.14. They read every
-   level within 1% and every slope within 0.02 dB/dB, but for the slope of
-   the lower staircase from -41 to -40 dBm at slow_hot, 0.0204 high, and
-   the -15 dBm level of the model bench's transistor sweep at slow_hot,
-   1.01% high. The -30 dBm change of the function and noise benches reads
-   0.52% high at typ and 0.83% high at slow_hot.
+   function, noise and drift benches read one -30 dBm window of 34 ns, and
+   the drift bench holds it at 85 C alone. The lower staircase steps every
+   20 ns and is read from 6 ns after each edge, and the upper staircase
+   steps every 15 ns and is read from 8 ns. Bench ``reference``, at 32
+   points a cycle, ran at typ and slow_hot on commit 3f92966 and was read
+   beside the staircases of the run (``doc/design_notes.rst`` section
+   6.23). The lower staircase reads its levels 0.10 to 0.28% high at typ
+   and 0.35 to 0.53% high at slow_hot. The upper staircase reads them 0.57
+   to 0.81% high at typ and 1.22 to 1.49% high at slow_hot, outside the 1%
+   of that check, and the miss stands in ``signoff/pending``. Both read
+   their slopes within 0.005 dB/dB. No row reads a level of the upper
+   staircase.
 
-3.2 Characteristics over the corners
-   The table gives each figure at the typical corner and its least and
-   greatest value over the five corners of section 2. A figure that the
-   specification or an own row bounds is marked with its limit.
+3.2 Rows of the specification
+   The table gives each row of the specification with its limit, the
+   corners at which it is judged and its figure in the run. A row whose
+   figure is not recorded was met at each of its corners.
 
    .. list-table::
       :header-rows: 1
-      :widths: 34 10 10 10 10 12 14
+      :widths: 40 10 14 14 22
 
-      * - characteristic
-        - min
-        - typ
-        - max
+      * - row and characteristic
         - unit
         - limit
-        - source
-      * - responsivity at -30 dBm, staircase from zero input
-        - 6471
-        - 11031
-        - 17740
+        - corners
+        - figure
+      * - ``main_typ``, ``main``: responsivity at -30 dBm after power-down
+          release
         - V/W
         - at least 4000
-        - extracted
-      * - responsivity at -30 dBm, after power-down release
-        - 6490
-        - 11024
-        - 17735
+        - every corner, ``main_typ`` at typ
+        - within the limit
+      * - ``responsivity``: responsivity at -30 dBm, staircase from zero
+          input
         - V/W
         - at least 4000
-        - extracted
-      * - NEP at 1 MHz, estimate
-        - 8.2
-        - 14.1
-        - 25.8
+        - every corner
+        - within the limit
+      * - ``nep``: NEP at 1 MHz, estimate
         - pW/rtHz
         - at most 80
-        - extracted
-      * - NEP at 10 kHz, estimate
-        - 15.1
-        - 27.3
-        - 52.7
+        - every corner
+        - within the limit
+      * - ``nep_10k``: NEP at 10 kHz, estimate, stretch
         - pW/rtHz
-        - at most 150, stretch
-        - extracted
-      * - local slope, -40 to -28 dBm
-        - 1.000
-        - 1.001 to 1.005
-        - 1.007
+        - at most 150
+        - every corner
+        - within the limit
+      * - ``range_low_slope_min``, ``range_low_slope_max``: local slope,
+          -40 to -28 dBm
         - dB/dB
         - 0.3 to 1.3
-        - extracted
-      * - local slope, -28 to -15 dBm
-        - 0.847
-        - 1.007 to 1.040
-        - 1.109
+        - every corner
+        - within the limit
+      * - ``range_low_monotonic``: least output step of 1 dB, -40 to
+          -28 dBm
+        - uV
+        - at least 0
+        - every corner
+        - within the limit
+      * - ``range_high_slope_min``, ``range_high_slope_max``: local slope,
+          -28 to -15 dBm
         - dB/dB
         - 0.3 to 1.3
-        - extracted
-      * - least output step of 1 dB, -40 to -28 dBm
-        - 167
-        - 285
-        - 458
+        - every corner
+        - within the limit
+      * - ``range_high_monotonic``: least output step of 1 dB, -28 to
+          -15 dBm
         - uV
         - at least 0
-        - extracted
-      * - least output step of 1 dB, -28 to -15 dBm
-        - 2676
-        - 4562
-        - 7368
+        - every corner
+        - within the limit
+      * - ``range_wide_low_slope_min``, ``range_wide_low_slope_max``: local
+          slope, -45 to -28 dBm, stretch
+        - dB/dB
+        - 0.3 to 1.3
+        - every corner
+        - within the limit
+      * - ``range_wide_low_monotonic``: least output step of 1 dB, -45 to
+          -28 dBm, stretch
         - uV
         - at least 0
-        - extracted
-      * - OUT at zero input, no mismatch
-        - 0.8940
-        - 0.8961
-        - 0.8989
-        - V
-        -
-        - extracted
-      * - zero-input drift, -20 to 85 C, referred to input
-        - 0.260
-        - 0.319
-        - 0.358
+        - every corner
+        - within the limit
+      * - ``range_wide_high_slope_min``: least local slope, -28 to -10 dBm,
+          stretch
+        - dB/dB
+        - at least 0.3
+        - every corner
+        - not met at fast_cold (-0.0014) and slow_cold
+      * - ``range_wide_high_slope_max``: greatest local slope, -28 to
+          -10 dBm, stretch
+        - dB/dB
+        - at most 1.3
+        - every corner
+        - within the limit
+      * - ``range_wide_high_monotonic``: least output step of 1 dB, -28 to
+          -10 dBm, stretch
+        - uV
+        - at least 0
+        - every corner
+        - not met at fast_cold (-285), within the limit elsewhere
+      * - ``drift``: zero-input drift from -20 to 85 C, referred to the
+          input
         - uW
         - at most 1
-        - extracted
-      * - zero-input drift, 20 mismatch samples at typ
-        - 0.232
-        -
-        - 0.406
+        - every corner
+        - within the limit
+      * - ``drift_mc``: the same, worst of 20 mismatch samples
         - uW
         - at most 1
-        - extracted
-      * - phase margin of A1 and A2 with 2 pF, the lesser
-        - 63.0
-        - 68.9
-        - 75.3
+        - typ
+        - within the limit
+      * - ``phase_margin``: lesser phase margin of A1 and A2 with 2 pF
         - deg
         - at least 55
-        - extracted
-      * - lesser open-loop gain of A1 and A2 at DC, not met
-        - 43.3
-        - 57.8
-        - 59.2
-        - dB
-        - at least 70, own row
-        - extracted
-      * - bias start-up, the slower of a VDD ramp and a PD release
-        - 1.38
-        - 1.61
-        - 1.70
+        - every corner
+        - within the limit
+      * - ``startup``: bias start-up to 1% of the nominal supply current,
+          the slower of a 1 us VDD ramp with PD low and a PD release with
+          VDD up
         - us
         - at most 5
-        - extracted
-      * - supply power at zero input
-        - 0.472
-        - 0.634
-        - 0.849
+        - every corner
+        - within the limit
+      * - ``power``: supply power at zero input
         - mW
-        - at most 0.8 at typ
-        - extracted
-      * - supply current in power-down
-        - 0.007
-        - 0.016
-        - 0.621
-        - uA
-        - at most 1, own row
-        - extracted
-      * - zero-input shift from 1.08 to 1.32 V, referred to input
-        - 0.126
-        - 0.223
-        - 0.455
-        - uW
-        - at most 0.25, own row
-        - extracted
-      * - settling to 1% after a step from zero input to -15 dBm
-        - 20.75
-        - 32.25
-        - 45.75
-        - ns
-        - at most 60, own row
-        - extracted
-      * - overshoot after the same step
-        - 0.005
-        - 0.005
-        - 1.683
-        - %
-        - at most 2, own row
-        - extracted
-      * - slow time constant of OUT after a step to -30 dBm, fitted tail
-        - 3.26
-        - 5.90
-        - 9.31
-        - ns
-        -
-        - extracted
-      * - hold pole at zero input
-        - 53.1
-        - 61.9
-        - 61.9
-        - MHz
-        - at least 10, own row
-        - model fit, typ and slow_hot
-      * - model error from -40 to -15 dBm, against the transistors
-        - 0.023
-        - 0.023
-        - 0.024
+        - at most 0.8
+        - typ
+        - within the limit
+      * - ``model``: model error from -40 to -15 dBm, against the
+          transistors
         - dB
         - at most 0.5
-        - model, typ and slow_hot
-      * - responsivity at -30 dBm of the model
-        - 6528
-        - 11088
-        - 11088
-        - V/W
-        - at least 4000, own row
-        - model, typ and slow_hot
-      * - output settling to 1% after a step to -30 dBm
-        - 30.0
-        - 30.0
-        - 45.9
-        - ns
-        -
-        - model, typ and slow_hot
+        - typ, slow_hot
+        - 0.021 at typ, 0.031 at slow_hot
 
-   The op-amp gain is not met at any corner, and the zero's supply shift is
-   not met at slow_hot and fast_hot (section 3.4). The supply power at
-   fast_hot is above 0.8 mW, where row ``power`` does not apply. The hold
-   pole, the model error and the model's responsivity are taken at typ and
-   slow_hot only, the corners where the model is compared with the
-   transistors. ``make curves`` gives the hold pole and the model's other
-   figures at all five corners with the first amplifier (section 4.5). The
-   drift over 20 mismatch samples at the other four corners was recorded
-   with the first amplifier, worst 0.73 uW at fast_hot
-   (``doc/design_checks.rst`` section 3.1). With the revised amplifier it
-   has been run only at slow_cold with VDD at 1.32 V, 0.356 to 0.535 uW
-   (``doc/design_checks.rst`` section 3.2). The zero-input output of the
-   revised amplifier has a mismatch sigma of 18.7 mV at fast_cold
-   (``doc/design_checks.rst`` section 4.2). The other corners have no
-   record of it with the revised amplifier.
+   The stretch window from -28 to -10 dBm is not met at slow_cold and
+   fast_cold, where OUT reaches its lower limit before -10 dBm. At 1.08 V
+   and -20 C the collector reaches the floor of the amplifier's input pair
+   near -12 dBm (``doc/design_notes.rst`` section 7.3). From -45 to
+   -28 dBm the stretch window is met at every corner.
 
-3.3 Figures at each corner
-   The table gives each locked row's figure and each own row's figure at
-   each corner, from the same run. Rows ``core_responsivity`` and
-   ``pair_gate`` belong to the configuration of the drawn cells. The own
-   rows of the amplifier, ``opamp_gain``, ``step_settle``,
-   ``step_overshoot`` and ``supply_zero``, are given in section 3.4.
+   Start-up is timed from VDD at 99.9% of its final value, or from the PD
+   release, until the supply current stays within 1% of its nominal value.
+
+   The drift over mismatch at the other four corners, the output window
+   over mismatch and the offset sigma are design checks outside CI. They
+   were run before the bias and the amplifier were drawn and are recorded
+   in ``doc/design_checks.rst`` sections 3 and 4.
+
+3.3 Own rows
+   The table gives the project's own rows at their worst corner, apart from
+   the rows of the amplifier (section 3.4) and of power-down (section 5.2).
+   Rows ``core_responsivity`` to ``gain_match`` belong to the configuration
+   of the drawn leaves and judge each extracted leaf alone.
 
    .. list-table::
       :header-rows: 1
-      :widths: 40 12 10 10 10 10 10
+      :widths: 40 10 14 14 22
 
-      * - row
+      * - row and characteristic
+        - unit
         - limit
-        - typ
-        - slow_hot
-        - slow_cold
-        - fast_cold
-        - fast_hot
-      * - ``main_typ``, ``main``: responsivity after power-down release (V/W)
-        - at least 4000
-        - 11024
-        - 6490
-        - 13033
-        - 17735
-        - 8255
-      * - ``responsivity``: responsivity at -30 dBm, staircase (V/W)
-        - at least 4000
-        - 11031
-        - 6471
-        - 13019
-        - 17740
-        - 8309
-      * - ``nep``: NEP at 1 MHz, estimate (pW/rtHz)
-        - at most 80
-        - 14.1
-        - 25.8
-        - 11.7
-        - 8.2
-        - 18.5
-      * - ``range_low_slope_min``: least slope, -40 to -28 dBm (dB/dB)
-        - at least 0.3
-        - 1.001
-        - 1.001
-        - 1.001
-        - 1.001
-        - 1.000
-      * - ``range_low_slope_max``: greatest slope, -40 to -28 dBm (dB/dB)
-        - at most 1.3
-        - 1.005
-        - 1.003
-        - 1.007
-        - 1.007
-        - 1.001
-      * - ``range_low_monotonic``: least step, -40 to -28 dBm (uV)
-        - at least 0
-        - 285
-        - 167
-        - 336
-        - 458
-        - 215
-      * - ``range_high_slope_min``: least slope, -28 to -15 dBm (dB/dB)
-        - at least 0.3
-        - 1.007
-        - 1.003
-        - 1.009
-        - 0.847
-        - 0.961
-      * - ``range_high_slope_max``: greatest slope, -28 to -15 dBm (dB/dB)
-        - at most 1.3
-        - 1.040
-        - 1.047
-        - 1.109
-        - 1.022
-        - 1.001
-      * - ``range_high_monotonic``: least step, -28 to -15 dBm (uV)
-        - at least 0
-        - 4562
-        - 2676
-        - 5393
-        - 7368
-        - 3397
-      * - ``drift``: zero-input drift, -20 to 85 C (uW)
-        - at most 1
-        - 0.319
-        - 0.358
-        - 0.358
-        - 0.260
-        - 0.326
-      * - ``drift_mc``: worst of 20 mismatch samples (uW)
-        - at most 1
-        - 0.406
-        -
-        -
-        -
-        -
-      * - ``phase_margin``: lesser of A1 and A2 with 2 pF (deg)
-        - at least 55
-        - 68.9
-        - 75.3
-        - 74.6
-        - 63.2
-        - 63.0
-      * - ``startup``: slower of the two sequences (us)
-        - at most 5
-        - 1.61
-        - 1.50
-        - 1.64
-        - 1.38
-        - 1.70
-      * - ``power``: supply power at zero input (mW)
-        - at most 0.8
-        - 0.634
-        -
-        -
-        -
-        -
-      * - ``model``: model error, -40 to -15 dBm (dB)
-        - at most 0.5
-        - 0.023
-        - 0.024
-        -
-        -
-        -
-      * - ``a1_rail``: A1 output below VDD at 1.32 V and VREF 0.88 V, worst of 20 samples (mV)
+        - corners
+        - figure
+      * - ``a1_rail``: A1 output below VDD at 1.32 V and VREF 0.88 V,
+          worst of 20 samples
+        - mV
         - at least 50
-        -
-        -
-        - 77.6
-        -
-        -
-      * - ``release_error``: OUT 3 us after release against the zero-input operating point (uV)
-        - at most 40
-        - 0.81
-        - 1.03
-        - 1.19
-        - 0.19
-        - 0.61
-      * - ``pd_supply``: supply current in power-down (uA)
-        - at most 1
-        - 0.016
-        - 0.059
-        - 0.016
-        - 0.007
-        - 0.621
-      * - ``hold_pole``: hold pole of the model fit (MHz)
+        - slow_cold
+        - 74.4
+      * - ``hold_pole``: pole of the detector collector at zero input,
+          model fit
+        - MHz
         - at least 10
-        - 61.9
-        - 53.1
-        -
-        -
-        -
-      * - ``model_responsivity``: responsivity of the model at -30 dBm (V/W)
+        - typ, slow_hot
+        - 53.4 at slow_hot
+      * - ``model_responsivity``: responsivity of the model at -30 dBm
+        - V/W
         - at least 4000
-        - 11088
-        - 6528
-        -
-        -
-        -
-      * - ``core_responsivity``: collector responsivity of the core alone (V/W)
+        - typ, slow_hot
+        - 6485 at slow_hot
+      * - ``core_responsivity``: collector responsivity of the core alone at
+          -30 dBm
+        - V/W
         - at least 1334
-        - 3680
-        - 2483
-        - 5090
-        - 5152
-        - 2456
-      * - ``pair_gate``: input capacitance of the pair at 1 MHz (fF)
+        - every corner
+        - 2456 at fast_hot
+      * - ``pair_gate``: input capacitance of the pair at 1 MHz
+        - fF
         - at most 300
-        - 120.2
-        - 118.6
-        - 118.4
-        - 124.5
-        - 128.9
+        - every corner
+        - 128.9 at fast_hot
+      * - ``stage_a1_crossover``: unity-gain frequency of the first stage
+          into 2 pF
+        - MHz
+        - 49 to 77
+        - every corner
+        - 54.85 to 62.24
+      * - ``stage_a2_crossover``: unity-gain frequency of the second stage
+          into 2 pF
+        - MHz
+        - 86 to 133
+        - every corner
+        - 95.53 to 109.5
+      * - ``bias_iref``: IREF of the bias alone
+        - uA
+        - 40.0 to 62.4
+        - every corner
+        - 41.67 to 58.35
+      * - ``gain_match``: ratio error of the gain network over 20 samples,
+          3 sigma
+        - %
+        - -1.8 to 1.8
+        - typ
+        - -0.92 to +0.73 about the mean
 
-   The drift bench sets its own temperatures, so slow_hot and slow_cold
-   give the same drift. Row ``a1_rail`` runs at slow_cold with VDD at
-   1.32 V and VREF at 0.88 V, and the table gives the worst of its 20
-   samples. The stretch window from -28 to -10 dBm is not met at slow_cold
-   and fast_cold, where OUT reaches its lower limit before -10 dBm. Its
-   least slope there is 0.004 and -0.001 dB/dB, and at fast_cold one 1 dB
-   step goes the wrong way by 253 uV. At typ its least slope is 0.302. From
-   -45 to -28 dBm the stretch window is met at every corner.
+   Rows ``hold_pole`` and ``model_responsivity`` are judged at typ and
+   slow_hot, the corners where the model is compared with the transistors.
+   ``make curves`` gives the hold pole at all five corners with the first
+   amplifier (section 4.5).
 
 3.4 Amplifier and supply rejection
-   The table gives the figures of the amplifier at each corner, from
-   benches ``stability``, ``step`` and ``supply`` of the same run. Single
-   runs of the same benches on commit 18f7d86, whose netlists are the same,
-   agree with them within rounding (``doc/design_notes.rst`` section 2.10).
-   The step runs from zero input to -15 dBm into 2 pF. VDD to OUT is the
-   small-signal gain from the supply to OUT at zero input.
+   The table gives the own rows of the amplifier, from benches
+   ``stability``, ``step`` and ``supply`` of the same run. The step runs
+   from zero input to -15 dBm into 2 pF.
 
    .. list-table::
       :header-rows: 1
-      :widths: 40 12 10 10 10 10 10
+      :widths: 40 10 14 14 22
 
-      * - figure
+      * - row and characteristic
+        - unit
         - limit
-        - typ
-        - slow_hot
-        - slow_cold
-        - fast_cold
-        - fast_hot
-      * - A1 open-loop gain at DC (dB)
-        -
-        - 57.8
-        - 59.9
-        - 62.4
-        - 61.0
-        - 43.3
-      * - A2 open-loop gain at DC (dB)
-        -
-        - 62.2
-        - 55.8
-        - 59.2
-        - 57.6
-        - 63.0
-      * - ``opamp_gain``: lesser open-loop gain (dB)
+        - corners
+        - figure
+      * - ``opamp_gain``: lesser open-loop gain at DC of A1 and A2
+        - dB
         - at least 70
-        - 57.8, not met
-        - 55.8, not met
-        - 59.2, not met
-        - 57.6, not met
-        - 43.3, not met
-      * - ``step_settle``: settling to 1% of the step (ns)
+        - every corner
+        - not met at any corner, 43.3 at fast_hot and at most 59.2
+          elsewhere
+      * - ``step_settle``: settling to 1% of the step
+        - ns
         - at most 60
-        - 32.25
-        - 45.75
-        - 41.25
-        - 20.75
-        - 27.00
-      * - ``step_overshoot``: overshoot past the final level (%)
+        - every corner
+        - 51.25 at slow_hot
+      * - ``step_overshoot``: overshoot past the final level, in % of the
+          step
+        - %
         - at most 2
-        - 0.005
-        - 0.033
-        - 0.015
-        - 1.638
-        - 1.683
-      * - zero-input OUT from 1.08 to 1.32 V (mV)
-        -
-        - 2.45
-        - 2.94
-        - 2.22
-        - 2.23
-        - 2.81
-      * - ``supply_zero``: the same, referred to the input (uW)
+        - every corner
+        - 0.069 at slow_hot
+      * - ``supply_zero``: zero-input OUT from 1.08 to 1.32 V, referred to
+          the input
+        - uW
         - at most 0.25
-        - 0.223
-        - 0.455, not met
-        - 0.171
-        - 0.126
-        - 0.341, not met
-      * - VDD to OUT at 1 kHz (dB)
-        -
-        - -40.2
-        - -38.1
-        - -40.2
-        - -39.6
-        - -37.7
-      * - VDD to OUT at 1 MHz (dB)
-        -
-        - -15.9
-        - -13.4
-        - -14.7
-        - -18.4
-        - -16.9
-      * - VDD to OUT at 10 MHz (dB)
-        -
-        - 2.8
-        - 3.7
-        - 2.9
-        - 1.4
-        - 2.8
+        - every corner
+        - not met at slow_hot (0.460) and fast_hot (0.343), 0.224 at typ
 
-   The op-amp gain misses 70 dB at every corner. The input pair has about
-   0.2 V of drain margin, which holds the first stage near 25 dB, and at
-   fast_hot A1's output sits about 0.12 V below VDD, where its output PMOS
-   leaves saturation. The zero's shift misses 0.25 uW at slow_hot and
-   fast_hot, because it follows the op-amps' gain. Both misses stand in
-   ``signoff/pending``. Over 20 mismatch samples at typ (bench ``supply``
-   on commit 18f7d86, the default fixed seed) the zero moves 0.13 to
-   4.38 mV from 1.08 to 1.32 V, with a sigma of 1.02 mV, which is 0.012 to
-   0.397 uW at the input. Seven of the 20 samples exceed 0.25 uW.
+   The op-amp gain misses 70 dB at every corner. The input pair has little
+   drain margin, which holds the first stage's gain low, and at fast_hot
+   A1's output sits so close to VDD that its output PMOS leaves saturation
+   (``doc/design_notes.rst`` section 2.6). The zero's supply shift follows
+   the op-amps' gain and is met at typ, slow_cold and fast_cold only. Both
+   misses stand in ``signoff/pending`` with their recorded attempts. Bench
+   ``supply`` also reads the gain from VDD to OUT at 1 kHz, 1 MHz and
+   10 MHz, which no row bounds, and the record of the run holds no figure
+   of it.
 
 4 Typical characteristics
 =========================
@@ -669,17 +455,17 @@ revised amplifier. Each corner is shown at its own temperature. The model
 agrees with the transistors within 0.5 dB from -40 to -15 dBm at typ and
 slow_hot. Above -12 dBm its load is an extrapolation (section 7).
 
-The model was fitted again on the revised amplifier at typ and slow_hot
-alone, by the model bench of the CI run on commit 230ae3f (section 3.2).
-The revision leaves the core and the gain of 3 as they were, and the
-refitted responsivity at -30 dBm lies within 0.3% of that of the curves.
-Three figures of the revised amplifier differ from the curves. Its
-amplifier pole is faster, so the settling times of section 4.5 are those
-of the first amplifier. Its NEP at 1 MHz in section 3.2 is about 12%
-higher at typ and slow_hot, so the curves of section 4.3 read low by about
-as much. Its zero-input output moves more over temperature, and its drift
-in section 3.2 is 1.7 to 11 times that of section 4.5 at the same corner,
-so section 4.4 does not stand for it.
+The model was fitted again at typ and slow_hot alone, with every leaf
+drawn, by the model bench of the run of section 3.1. The revision of the
+amplifier leaves the core and the gain of 3 as they were, and the refitted
+responsivity at -30 dBm at slow_hot (section 3.3) lies 0.6% below that of
+the curves. The revised amplifier has its own pole, noise and drift, and
+the record of that run holds none of them at each corner. The settling
+times of section 4.5 are therefore those of the first amplifier. Sections
+4.3 and 4.4 do not stand for the revised amplifier either. In the CI run on
+commit 230ae3f, with the revised amplifier as a schematic, its NEP at
+1 MHz was about 12% higher than that of the curves at typ and slow_hot,
+and its drift 1.7 to 11 times that of section 4.5 at the same corner.
 
 4.1 Transfer
    OUT against available input power from -50 to 0 dBm, in 0.25 dB steps.
@@ -707,8 +493,8 @@ so section 4.4 does not stand for it.
 4.4 Zero-input output against temperature
    OUT at zero input at -20, 27 and 85 C for each corner's process and
    supply, without mismatch. slow_hot and slow_cold share their process and
-   supply, so their lines lie on each other. Mismatch adds the offset of
-   section 3, whose drift section 3 also gives.
+   supply, so their lines lie on each other. Mismatch adds an offset,
+   whose drift row ``drift_mc`` bounds (section 3.2).
 
    .. image:: datasheet_zero.png
 
@@ -856,55 +642,48 @@ so section 4.4 does not stand for it.
    recharges through RB to its operating voltage, and OUT returns to its
    zero-input value.
 
-   The table gives the figures of power-down over the five corners, from
-   benches ``startup`` and ``function`` of the CI run on commit 230ae3f. The
-   bench ``function`` sets PD high again 3 us after its release and ends
-   its record 100 ns later.
+   The table gives the rows of power-down, from benches ``startup`` and
+   ``function`` of the run of section 3.1, at their worst corner. Bench
+   ``function`` sets PD high again 3 us after its release and ends its
+   record 100 ns later.
 
    .. list-table::
       :header-rows: 1
+      :widths: 40 10 14 14 22
 
-      * - figure
-        - min
-        - typ
-        - max
+      * - row and characteristic
         - unit
         - limit
+        - corners
+        - figure
       * - ``pd_supply``: supply current in power-down
-        - 0.007
-        - 0.016
-        - 0.621
         - uA
         - at most 1
-      * - bias start-up, the slower of a VDD ramp and a PD release
-        - 1.38
-        - 1.61
-        - 1.70
+        - every corner
+        - 0.619 at fast_hot
+      * - ``startup``: bias start-up to 1% of the nominal supply current,
+          the slower of a 1 us VDD ramp with PD low and a PD release with
+          VDD up
         - us
         - at most 5
-      * - ``release_error``: OUT 3 us after release against the zero-input operating point
-        - 0.19
-        - 0.81
-        - 1.19
+        - every corner
+        - within the limit
+      * - ``release_error``: OUT 3 us after release against the zero-input
+          operating point
         - uV
         - at most 40
-      * - OUT 100 ns after PD rises
-        - -3.8
-        - -3.8
-        - -3.0
-        - mV
-        -
+        - every corner
+        - 4.08 at slow_hot
 
    The supply current in power-down is leakage, and it is highest at
    fast_hot.
 
-   On entering power-down OUT is first pulled to about -3 mV. The rising
-   first-stage output kicks the sink gate up through CB before NBIAS and RB
-   hold it off, so the sink turns on and pulls OUT to the lower rail. OUT
-   then returns to VREF through the gain network into its load. 100 ns
-   after PD rises OUT is still at -3.0 to -3.8 mV at every corner, and the
-   return to VREF lies beyond the end of the record. The time that it
-   takes has not been simulated. This is a limitation of the design.
+   On entering power-down the rising first-stage output kicks the sink gate
+   up through CB before NBIAS and RB hold it off, so the sink turns on and
+   pulls OUT toward the lower rail. OUT then returns to VREF through the
+   gain network into its load. The return lies beyond the end of the
+   record of bench ``function``, and its time has not been simulated. This
+   is a limitation of the design.
 
 5.3 Overload and recovery
    A 0 dBm burst drives OUT further down, with no reversal, and the
@@ -956,12 +735,12 @@ so section 4.4 does not stand for it.
    operating point of bench ``supply`` at 1.08 and 1.32 V on commit
    33dd6a4, whose amplifier differs from the final one only in CB. The
    replica branch cancels the detector's quiescent level, so the systematic
-   offset is a few millivolts. The mismatch offset of section 3 is not
-   trimmed in the IP.
+   offset is a few millivolts. The mismatch offset is not trimmed in the
+   IP.
 
 6.2 Output load
    OUT drives the next stage's 2 pF sampling input. Each op-amp is stable
-   with that load at every corner (section 3). No larger load was
+   with that load at every corner (section 3.2). No larger load was
    simulated. A step from zero input to -15 dBm settles to 1% of its change
    within 60 ns at every corner, and overshoots by less than 2% of it
    (section 3.4), so a sample taken 60 ns after a level change reads within
@@ -980,12 +759,14 @@ so section 4.4 does not stand for it.
 6.4 Supply rejection
    Both collectors sit one load drop below VDD, so the supply enters the
    amplifier as a common-mode input, and the op-amps' finite gain lets part
-   of it through to OUT. Section 3.4 gives the zero's shift over the supply
-   range and the gain from VDD to OUT at each corner. The zero's shift
-   exceeds the limit of row ``supply_zero`` at slow_hot and fast_hot. At
-   10 MHz VDD reaches OUT with a gain above 0 dB at every corner, so supply
-   ripple near 10 MHz passes to OUT unattenuated. The supply of the IP must
-   be filtered there to the level that the system can accept.
+   of it through to OUT. The zero's shift over the supply range exceeds
+   the limit of row ``supply_zero`` at slow_hot and fast_hot (section 3.4).
+   The gain from VDD to OUT has no figure from the run of section 3.1. In
+   the CI run on commit 230ae3f, with the bias and the amplifier as
+   schematics, VDD reached OUT with a gain above 0 dB at 10 MHz at every
+   corner (``doc/design_review.rst``, finding G2), so supply ripple near
+   10 MHz passes to OUT unattenuated. The supply of the IP must be filtered
+   there to the level that the system can accept.
 
 7 Behavioural model
 ===================
@@ -1002,13 +783,12 @@ hold and amplifier poles are described in ``doc/design_notes.rst`` section
 behaviour above VDD - 0.1 V at OUT. Above -12 dBm its load is an
 extrapolation of the fit.
 
-The model bench of the CI run on commit 230ae3f fitted the model on the
-revised amplifier at typ and slow_hot. Its error against the transistors,
-its responsivity, its hold pole and its settling are given in section 3.2.
-Its amplifier pole is 27.5 MHz at typ and 17.3 MHz at slow_hot, against
-19.7 and 10.5 MHz with the first amplifier (section 4.5). No fit needed a
-change for the revised amplifier. The model follows OUT through one pole
-and carries no slew limit. The revised output stage is class AB,
+The model bench of the run of section 3.1 fitted the model to the drawn
+leaves at typ and slow_hot. Its error against the transistors is given in
+section 3.2, and its responsivity and hold pole in section 3.3. The
+record of that run holds no figure of the fitted amplifier pole or of the
+model's settling time, and no row bounds them. The model follows OUT
+through one pole and carries no slew limit. The output stage is class AB,
 and its large step settles within the limit of row ``step_settle``, so the
 one-pole follower was kept.
 

@@ -593,3 +593,10 @@ row held, the step settled with no ringing and power-down drew at most
        and three for the supply shift.
      - Rows ``opamp_gain`` and ``supply_zero`` in every CI run, and
        ``doc/design_notes.rst`` sections 2.6 and 2.7.
+   * - H6
+     - medium
+     - The datasheet gave settling, overshoot, start-up and model figures of
+       commit 230ae3f, before the leaves were drawn.
+     - Figures come from the CI run of commit 3f92966, with bounds where
+       its record holds none.
+     - ``doc/datasheet.rst`` section 3.1.
